@@ -1,0 +1,47 @@
+KIT ?= sky130
+PDK_ROOT ?= /opt/pdk
+CELLS := gelda_comp
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
+
+.PHONY: all build signoff test unit prove clean
+
+all: build signoff
+
+build: $(NETLISTS) $(LAYOUTS)
+
+# NETLISTS
+# xschem reads HOME/.xschem, and concurrent runs need the in-memory undo store.
+build/$(KIT)/netlist/%.spice: design/$(KIT)/%.sch design/$(KIT)/%.sym
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	  --tcl 'set lvs_netlist 1; set undo_type memory; set bespice_listen_port {}' \
+	  -o $(@D) -N $(@F) $< > build/$(KIT)/netlist/$*.xschem.log 2>&1
+	grep -q '^.subckt $* ' $@
+
+# LAYOUTS
+build/$(KIT)/gds/%.gds: layout/$(KIT)/%.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$(KIT)/gds/$*.magic.log 2>&1 < /dev/null
+	test -s $@
+
+signoff: build
+	signoff run signoff/stage1_$(KIT).toml
+
+# TESTS
+unit:
+	tclsh tests/run.tcl unit
+
+prove: build
+	./gelda prove $(KIT)
+
+test: build
+	tclsh tests/run.tcl unit
+	./gelda prove $(KIT)
+	signoff run signoff/stage1_$(KIT).toml
+	tclsh tests/run.tcl agreement
+
+clean:
+	rm -rf build

@@ -1,0 +1,6 @@
+package ifneeded gelda 0.1 [list apply {{dir} {
+    foreach file {spice.tcl stats.tcl prove.tcl} {
+        source [file join $dir $file]
+    }
+    package provide gelda 0.1
+}} $dir]

@@ -1,0 +1,66 @@
+proc ramp_stub {name offset_v window step} {
+    set dir [file join build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+    set models ".param stub_vos=$offset_v"
+    set deck [gelda::prove::ramp_deck $models [file normalize tests/cases/stub_comp.spice] \
+        7 1.8 0.70711 $window $step]
+    set handle [open [file join $dir run.sp] w]
+    puts $handle $deck
+    close $handle
+    catch {exec sh -c "cd [list $dir] && ngspice -b run.sp 2>&1"} output
+    return $output
+}
+
+# STAIRCASE OFFSET
+case unit-ramp-positive {
+    set value [dict get [gelda::prove::samples [ramp_stub ramp_pos 1.1e-3 5e-3 2.5e-4] 7] 7]
+    check {[near $value 1.1 0.125]} "staircase read 1.1 mV as $value"
+}
+
+case unit-ramp-negative {
+    set value [dict get [gelda::prove::samples [ramp_stub ramp_neg -3.3e-3 5e-3 2.5e-4] 7] 7]
+    check {[near $value -3.3 0.125]} "staircase read -3.3 mV as $value"
+}
+
+case unit-ramp-past-window-high {
+    fails {gelda::prove::samples [ramp_stub ramp_high 5.2e-3 5e-3 2.5e-4] 7} "*"
+}
+
+case unit-ramp-past-window-low {
+    fails {gelda::prove::samples [ramp_stub ramp_low -5.2e-3 5e-3 2.5e-4] 7} "*"
+}
+
+# SAMPLE PARSER
+case unit-samples-read {
+    set values [gelda::prove::samples "x\nsample 2 vos_mv = -0.5\nsample 1 vos_mv = 1.25\n" {1 2}]
+    check {[dict get $values 1] == 1.25 && [dict get $values 2] == -0.5} "samples read wrong"
+}
+
+case unit-samples-missing-seed {
+    fails {gelda::prove::samples "sample 1 vos_mv = 1\n" {1 2}} "*seed 2 gave no offset*"
+}
+
+case unit-samples-garbled {
+    fails {gelda::prove::samples "sample 1 vos_mv = \n" {1}} "*garbled*"
+}
+
+case unit-samples-twice {
+    fails {gelda::prove::samples "sample 1 vos_mv = 1\nsample 1 vos_mv = 2\n" {1}} "*more than once*"
+}
+
+# COMMAND
+case unit-prove-nokit {
+    set code [catch {exec tclsh gelda prove nokit 2>@1} output]
+    check {$code != 0} "gelda prove nokit did not fail"
+    check {[string match "*unknown kit 'nokit'*" $output]} "unclear message: $output"
+    check {![file exists build/nokit]} "gelda prove nokit wrote build/nokit"
+}
+
+case unit-prove-missing-netlist {
+    fails {gelda::prove::offset sky130 -netlist build/tests/none.spice -samples 2 -workers 1} "*not found*"
+}
+
+case unit-prove-crash {
+    fails {gelda::prove::samples [gelda::prove::run_workers build/tests/crash {{sample_1 "* broken\nxundefined a b nomodel\n.end\n"}}] {1}} "*"
+}
