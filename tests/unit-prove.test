@@ -64,3 +64,38 @@ case unit-prove-missing-netlist {
 case unit-prove-crash {
     fails {gelda::prove::samples [gelda::prove::run_workers build/tests/crash {{sample_1 "* broken\nxundefined a b nomodel\n.end\n"}}] {1}} "*"
 }
+
+# SIGN-OFF TABLE
+case unit-signoff-value-read {
+    set value [gelda::prove::signoff_value tests/cases/values_good.csv offset_v4 extracted]
+    check {$value == 1.0146} "offset_v4 read as $value"
+}
+
+case unit-signoff-value-missing-row {
+    fails {gelda::prove::signoff_value tests/cases/values_good.csv offset_v7 extracted} "*stands 0 times*"
+}
+
+case unit-signoff-value-missing-file {
+    fails {gelda::prove::signoff_value tests/cases/none.csv offset_v4 extracted} "*no sign-off table*"
+}
+
+case unit-signoff-value-garbled {
+    fails {gelda::prove::signoff_value tests/cases/values_garbled.csv offset_v4 extracted} "*no number*"
+}
+
+case unit-signoff-value-short-line {
+    fails {gelda::prove::signoff_value tests/cases/values_short.csv offset_v4 extracted} "*garbled*"
+}
+
+case unit-signoff-value-schematic {
+    fails {gelda::prove::signoff_value tests/cases/values_schematic.csv offset_v4 extracted} "*schematic netlist*"
+}
+
+# OWN TABLE
+case unit-own-values-garbled {
+    fails {gelda::prove::own_values tests/cases/offset_garbled.csv} "*garbled*"
+}
+
+case unit-own-values-missing {
+    fails {gelda::prove::own_values tests/cases/none.csv} "*no Monte Carlo table*"
+}

@@ -190,3 +190,69 @@ proc gelda::prove::offset {kitname args} {
     return [dict create break ${-break} vi $vi samples $values \
         mean [gelda::stats::mean $list] sigma [gelda::stats::sigma $list]]
 }
+
+# SIGN-OFF FIGURES
+# Reads one row of the spec/values.csv that a signoff run leaves. The row must stand exactly
+# once with a number, on the netlist named.
+proc gelda::prove::signoff_value {path row netlist} {
+    package require csv
+    if {![file exists $path]} {
+        error "no sign-off table $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [csv::split [lindex $lines 0]]
+    foreach column {row value netlist} {
+        if {$column ni $header} {
+            error "sign-off table $path has no column '$column'"
+        }
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            error "garbled line in $path: '$line'"
+        }
+        set record [dict create]
+        foreach name $header field $fields {
+            dict set record $name $field
+        }
+        if {[dict get $record row] eq $row} {
+            lappend found $record
+        }
+    }
+    if {[llength $found] != 1} {
+        error "row $row stands [llength $found] times in $path"
+    }
+    set record [lindex $found 0]
+    if {[dict get $record netlist] ne $netlist} {
+        error "row $row was measured on the [dict get $record netlist] netlist, not the $netlist one"
+    }
+    set value [dict get $record value]
+    if {![string is double -strict $value]} {
+        error "row $row has no number: '$value'"
+    }
+    return $value
+}
+
+# Reads the offsets that 'gelda prove' wrote.
+proc gelda::prove::own_values {path} {
+    if {![file exists $path]} {
+        error "no Monte Carlo table $path; run 'gelda prove' first"
+    }
+    set handle [open $path r]
+    set values {}
+    foreach line [split [read $handle] \n] {
+        if {$line eq "" || [string match #* $line] || $line eq "seed,vos_mv"} {
+            continue
+        }
+        if {![regexp {^(\d+),([-+0-9.eE]+)$} $line -> seed value] || ![string is double -strict $value]} {
+            close $handle
+            error "garbled line in $path: '$line'"
+        }
+        lappend values $value
+    }
+    close $handle
+    return $values
+}

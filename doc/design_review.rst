@@ -1,0 +1,80 @@
+Design review table
+===================
+
+The plan of the stage went through two reviews before and during design. The first, of twelve
+findings (R1 to R12), is kept with the plan as the Gelda design review. The second added four
+cases (S1 to S4). Each row below names the finding, the fix the project carries and where it is
+checked. Status is one of: built and checked, built, or not built yet (with the pending row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - finding
+     - fix
+     - checked by, status
+   * - R1
+     - D11 throws the held 1 pF loads onto the flash taps before the flash decides
+     - break before make: the 4:1 muxes open at the clock edge and close after one strobe loads the select register
+     - threshold_steps, ramp and settle rows; not built yet (stage1_sky130:spec rows)
+   * - R2
+     - settling ignores the coupling of the two loads through the ladder
+     - settling predicted from the full RC network over all 56 ordered steps
+     - settle rows, tool test of the 7 to 2 step; not built yet
+   * - R3
+     - no input pair conducts at V3 on SKY130 at ss, -40 C, 1.62 V
+     - sampled capacitive input, gates reset to VCM near mid-supply
+     - decision time at ss_cold in doc/comparator.md; built
+   * - R4
+     - kickback lands unequally on VIN and on the taps
+     - both plates on the same tap through equal switches when the latch fires
+     - threshold rows on the extracted stage; comparator built, stage not built yet
+   * - R5
+     - a fixed flash delay does not track the reference time constant
+     - flash starts from C1's completion (DONE), then a replica RC of the ladder's resistor
+     - settle rows and threshold_steps; not built yet
+   * - R6
+     - res_xhigh_po temperature coefficient missing from the RT window
+     - the tool sizes RT with the model card's coefficients; fast corner ff, 1.98 V, 100 C
+     - supply row at ff_hot; not built yet
+   * - R7
+     - unequal head share makes the taps drift with temperature
+     - every segment from strips of at least two squares, heads in equal share
+     - threshold rows at both temperature ends; not built yet
+   * - R8
+     - SKY130 transmission gates are open for 0.8 V to 1.0 V at ss, -40 C
+     - LVT transmission gates with bodies on the rails (2.1 and 4.4 kOhm at 0.8 and 0.9 V, W = 5 um); see S1 for why not body-tied gates
+     - offset rows at every threshold, doc/comparator.md; built in the comparator
+   * - R9
+     - pelgrom_no_sqrt can pass the agreement test
+     - SI units inside the tool, variant targets chosen to expose either reading
+     - pelgrom_no_sqrt fault; not built yet
+   * - R10
+     - a 1.6 mV offset target leaves a binding row to the seed
+     - size to 1.3 mV until the prediction error is measured
+     - offset rows; the comparator's estimate is 1.07 mV
+   * - R11
+     - CI does not fit 60 minutes on two cores
+     - 100 CPU minutes, full ramp at tt only, short ramp elsewhere
+     - doc/ci-budget.md; held for what is built
+   * - R12
+     - reference node capacitance against the flash delay
+     - the tool budgets each Rk node
+     - threshold_steps at ss_cold; not built yet
+   * - S1
+     - a body-tied switch that is off conducts through its well diode into its tap
+     - no well tied to a tap while its switch is off; the comparator uses rail-tied LVT gates (an off body-tied NMOS passed 14.8 uA at tt and 293 uA at ff, 100 C)
+     - own row isolation_tap in the SKY130 configuration; comparator built, mux not built yet
+   * - S2
+     - the two comparator sides sample VCM at different times while the references move VCM
+     - to be closed in the stage: the VCM source must hold the reference-side sampling error within the 0.5 mV kickback line; the comparator has separate TRK and REFT, so both gates can also be released together
+     - own row vcm_hold; not built yet
+   * - S3
+     - reference settling with every Cs attached does not fit the decision budget, so settling and supply cannot both be met
+     - budget Rk settling with every Cs, and check the supply at ff_hot with the card's resistor coefficients, which ngspice drops
+     - own row supply_card; not built yet
+   * - S4
+     - the settling row can pass although a held bound is wrong by more than 2 mV
+     - hold VIN for a second conversion and require 2 mV until its strobe
+     - own rows settle_hold_vl and settle_hold_vh; not built yet

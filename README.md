@@ -15,6 +15,8 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `xschem`, `magic`, `netgen`, `klayout`, and `signoff`, the sign-off command of this workplace. The SKY130 kit must sit in `$PDK_ROOT/sky130A`.
 
+The machine image carries these tools. Where one is missing, `.ci/run` installs Debian's package instead, which is older: ngspice 44 for 45, xschem 3.4.4 for 3.4.7 and netgen-lvs 1.5.133 for 1.5.321. Magic and signoff have no package, so CI fails without them.
+
 `signoff run signoff/stage1_sky130.toml` judges the drawn cells and the specification's rows. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints.
 
 ## Targets

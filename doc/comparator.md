@@ -1,0 +1,60 @@
+# Comparator (SKY130)
+
+Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind a sampled capacitive input, with an SR latch on its outputs. The schematic is design/sky130/gelda_comp.sch, the layout is drawn by layout/sky130/gelda_comp.tcl, and the benches are benches/sky130/offset.spice and benches/sky130/decision.spice.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| VIN | analog in | converter input, sampled when TRK falls |
+| VREF | analog in | the reference tap (Rk, or V4 for C1) |
+| VCM | analog in | gate reset level, 0.55 VDD in the benches; the stage will generate it |
+| TRK | in | high: VIN-side gate on VCM, VIN-side plate on VIN |
+| REFT | in | high: reference-side gate on VCM, reference-side plate on VREF |
+| XFER | in | high: both plates on VREF |
+| LAT | in | high: the StrongARM evaluates; low: it precharges |
+| D, DB | out | D is high when VIN is above VREF plus the offset; held by the SR latch until the next decision |
+| DONE | out | high once the StrongARM outputs differ (completion for the flash sequence) |
+
+## Operation
+
+Each side has an input capacitor Cs (four 6 um x 6 um MIM units, about 0.30 pF) between a plate node (PA, PB) and a latch gate (GA, GB). While TRK and REFT are high, both gates sit on VCM and the plates track VIN and VREF. TRK falls at the clock edge and leaves GA floating. The VIN plate switch opens one inverter pair later, so its charge lands on the plate, which is driven again later, and not on the gate. REFT does the same for the reference side: with C1 it falls with TRK, and in the flash it falls once Rk has settled. XFER then puts both plates on VREF, so the gates differ by alpha (VREF - VIN) at a common mode near VCM, whatever the threshold. LAT fires the latch, and the SR latch holds D until the next decision.
+
+Both plates sit on the same tap through equal switches while the latch fires, so its kickback is common mode. The XFER switches are twice as wide as the others: at W = 4 um the offset sigma grew from 1.1 mV at V4 to 1.5 mV at V7, where the switches carry 0.98 V and their on-resistance and its mismatch are largest (schematic Monte Carlo of 40 samples during design; W = 8 um gave 1.12 mV at V7).
+
+The outputs of the StrongARM each drive one inverter, so that both carry the same load. The SR latch and the completion gate hang behind those inverters. An earlier draft loaded OA and OB with NAND inputs at different stack positions and showed a systematic offset of about 7 mV.
+
+## Switches
+
+All switches are transmission gates of low-threshold devices (nfet_01v8_lvt, pfet_01v8_lvt) with their bodies on the rails. The plan asked for body-tied gates wherever a signal exceeds 0.6 V. We did not build those, for two reasons shown by `tclsh doc/studies/probes.tcl`:
+
+- At ss, -40 C and 1.62 V, a gate of plain devices (W = 5 um each) measures 24.6 kOhm at 0.8 V and 300 kOhm at 0.9 V. The LVT gate of the same width measures 2.11 kOhm at 0.8 V and 4.41 kOhm at 0.9 V, close to the 3 kOhm that the plan reports for a body-tied gate of twice the width.
+- A body-tied NMOS that is off still conducts through its well. With its p-well on a 0.707 V tap and its other side at 0 V, a W = 10 um device passes 14.8 uA at tt, 27 C and 293 uA at ff, 100 C. The LVT gate with rail bodies leaks 7.2 nA at ff, 100 C with 0.98 V across (W = 8 um).
+
+So the comparator needs no deep N-well, and no off switch loads a tap through a junction.
+
+## Offset sizing
+
+The offset is estimated from Pelgrom terms scaled by each device group's input-referred sensitivity. The sensitivities come from `tclsh doc/studies/sensitivity.tcl`, which adds a gate step to one group at a time and repeats the offset bisection at V4 at tt without mismatch. The coefficients are the plan's first probe (Gelda architecture, Comparator, Offset model): A_VT of 4.7 mV um for nfet_01v8 and 9.8 mV um for pfet_01v8.
+
+| group | devices | W x L per side | sigma(dVT) | sensitivity | input-referred |
+|---|---|---|---|---|---|
+| input pair | xm1*, xm2* | 4 x 8 um x 1 um | 0.831 mV | 1.230 | 1.022 mV |
+| latch NMOS | xm3, xm4 | 3 um x 1 um | 2.714 mV | 0.109 | 0.296 mV |
+| latch PMOS | xm5, xm6 | 3 um x 1 um | 5.658 mV | 0.008 | 0.045 mV |
+| sum of squares | | | | | 1.065 mV |
+
+The pair's sensitivity of 1.23 is 1/alpha at the moment of decision. The latch terms are divided by the integration gain, which the weak tail (W = 1 um, L = 0.5 um) keeps near 9. The switches' charge injection and the MIM mismatch are left out, so the estimate is a lower bound. It lies below the sizing target of 1.3 mV (Gelda design review, R10), and the measured figures below close the loop. The sizes are hand-picked. The least-area search belongs to the tool.
+
+## Measured offset
+
+MEASURED_OFFSET
+
+## Decision time
+
+DECISION_TIME
+
+## Area
+
+AREA
