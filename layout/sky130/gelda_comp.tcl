@@ -1,0 +1,580 @@
+namespace eval gelda {
+    variable top gelda_comp
+    variable turn 1
+}
+
+# DRAWING HELPERS
+# Coordinates are in um about the centre of the capacitor array. With turn
+# at -1 every shape is taken half a turn about that centre, so each B-side
+# item is drawn from the numbers of its A-side image.
+
+proc gelda::rect {layer x1 y1 x2 y2} {
+    variable turn
+    set x1 [expr {$turn * $x1}]
+    set x2 [expr {$turn * $x2}]
+    set y1 [expr {$turn * $y1}]
+    set y2 [expr {$turn * $y2}]
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc gelda::horizontal {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc gelda::vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc gelda::pad {layer x y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc gelda::mcon {x y {landing 1}} {
+    if {$landing} {pad li $x $y 0.25}
+    pad m1 $x $y 0.29
+    pad mcon $x $y 0.17
+}
+
+proc gelda::via1 {x y} {
+    pad m1 $x $y 0.32
+    pad m2 $x $y 0.32
+    pad via1 $x $y 0.26
+}
+
+proc gelda::via1_column {x y1 y2} {
+    rect m1 [expr {$x - 0.16}] [expr {$y1 - 0.03}] [expr {$x + 0.16}] [expr {$y2 + 0.03}]
+    rect m2 [expr {$x - 0.16}] [expr {$y1 - 0.03}] [expr {$x + 0.16}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc gelda::via2 {x y} {
+    pad m2 $x $y 0.38
+    pad m3 $x $y 0.34
+    pad via2 $x $y 0.28
+}
+
+proc gelda::via3 {x y} {
+    pad m3 $x $y 0.38
+    pad m4 $x $y 0.34
+    pad via3 $x $y 0.32
+}
+
+proc gelda::each_side {body} {
+    variable turn
+    foreach turn {1 -1} {
+        uplevel 1 $body
+    }
+    set turn 1
+}
+
+# Magic looks for a cell on its library path before it makes a new one, and
+# the kit holds cells with plain names such as pinv, so every cell drawn here
+# carries the top cell's name as a prefix.
+proc gelda::device {name generator params} {
+    variable top
+    load ${top}_$name -silent
+    set defaults [sky130::${generator}_defaults]
+    sky130::${generator}_draw [dict merge $defaults {guard 0} $params]
+}
+
+proc gelda::place {name x y {orient 0}} {
+    variable top
+    variable turn
+    if {$turn < 0} {
+        set x [expr {-$x}]
+        set y [expr {-$y}]
+        set orient [dict get {0 180 180 0 h v v h} $orient]
+    }
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell ${top}_$name $orient child 0 0
+}
+
+proc gelda::pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# DEVICE CELLS
+# The wide switch nfet overrides min_allc so that both gate contacts land
+# below the fingers; the two pads then sit closer than poly and li spacing,
+# and are merged where the cell is placed.
+
+gelda::device capacitor sky130_fd_pr__cap_mim_m3_1 {w 6 l 6}
+gelda::device input_row sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 8 topc 0 botc 1}
+gelda::device dummy sky130_fd_pr__nfet_01v8 \
+    {w 4 l 1 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+gelda::device tail sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 topc 0 botc 1 viagate 0}
+gelda::device latch_nmos sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 1 topc 0 botc 1 viagate 0}
+gelda::device latch_pmos sky130_fd_pr__pfet_01v8 {w 3 l 1 nf 1 topc 0 botc 1 viagate 0}
+gelda::device reset_pmos sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1 viagate 0}
+gelda::device switch_nmos sky130_fd_pr__nfet_01v8_lvt \
+    {w 4 l 0.15 nf 1 topc 0 botc 1 viagate 0}
+gelda::device switch_pmos sky130_fd_pr__pfet_01v8_lvt \
+    {w 4 l 0.35 nf 1 topc 0 botc 1 viagate 0}
+gelda::device switch_nmos_wide sky130_fd_pr__nfet_01v8_lvt \
+    {w 4 l 0.15 nf 2 topc 0 botc 1 viagate 0 min_allc 0}
+gelda::device switch_pmos_wide sky130_fd_pr__pfet_01v8_lvt \
+    {w 4 l 0.35 nf 2 topc 0 botc 1 viagate 0}
+gelda::device logic_nmos sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 topc 1 botc 0 viagate 0}
+gelda::device logic_pmos sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1 viagate 0}
+gelda::device nor_pmos sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 topc 0 botc 1 viagate 0}
+
+# GATES
+# The nfet diffusion starts at bottom and the pfet's 1.6 um higher. An input
+# lands on met1 0.7 um left of its column, the output is the drain 0.22 um
+# right of it.
+
+proc gelda::inverter {x bottom} {
+    set top [expr {$bottom + 1.6}]
+    place logic_nmos $x [expr {$bottom + 0.405}]
+    place logic_pmos $x [expr {$top + 0.32}]
+    rect li [expr {$x - 0.165}] [expr {$bottom + 0.69}] [expr {$x + 0.165}] [expr {$top - 0.235}]
+    rect poly [expr {$x - 0.165}] [expr {$bottom + 0.9}] [expr {$x + 0.165}] [expr {$top - 0.45}]
+    rect li [expr {$x - 0.825}] [expr {$bottom + 0.69}] $x [expr {$bottom + 0.86}]
+    mcon [expr {$x - 0.7}] [expr {$bottom + 0.775}]
+    rect m1 [expr {$x + 0.105}] [expr {$bottom + 0.5}] [expr {$x + 0.335}] $top
+}
+
+# Input A, 0.75 um left of x, drives the pfet next to the output; input B,
+# 1.75 um right of x, the pfet on VDD. The output is the drain column 0.22 um
+# left of x.
+proc gelda::nor2 {x bottom} {
+    set top [expr {$bottom + 1.6}]
+    foreach column {0 1.0} input {-0.75 1.75} {
+        set middle [expr {$x + $column}]
+        place logic_nmos $middle [expr {$bottom + 0.405}]
+        place nor_pmos $middle [expr {$top + 0.82}]
+        rect li [expr {$middle - 0.165}] [expr {$bottom + 0.69}] \
+            [expr {$middle + 0.165}] [expr {$top - 0.235}]
+        rect poly [expr {$middle - 0.165}] [expr {$bottom + 0.9}] \
+            [expr {$middle + 0.165}] [expr {$top - 0.45}]
+        set jog [expr {$x + $input}]
+        rect li [expr {min($middle, $jog) - 0.125}] [expr {$bottom + 0.69}] \
+            [expr {max($middle, $jog) + 0.125}] [expr {$bottom + 0.86}]
+        mcon $jog [expr {$bottom + 0.775}]
+    }
+    rect m1 [expr {$x - 0.335}] [expr {$bottom + 0.5}] [expr {$x - 0.105}] $top
+    rect m1 [expr {$x + 0.105}] [expr {$bottom + 0.2}] [expr {$x + 0.895}] [expr {$bottom + 0.4}]
+    rect m1 [expr {$x + 0.105}] [expr {$top + 0.8}] [expr {$x + 0.895}] [expr {$top + 1.1}]
+    via1 [expr {$x - 0.22}] [expr {$bottom + 0.25}]
+    via1 [expr {$x + 1.22}] [expr {$bottom + 0.25}]
+    horizontal m2 [expr {$bottom + 0.25}] [expr {$x - 0.38}] [expr {$x + 1.38}] 0.32
+}
+
+# TOP CELL
+
+load $gelda::top -silent
+namespace eval gelda {
+
+# CAPACITOR ARRAY
+# Rows ABBA over BAAB, the lower row a half turn of the upper one, so the ga
+# and gb nets, and pa and pb, are point images of each other.
+
+foreach {x y orient} {
+    -12.97 4.2 h  -3.91 4.2 0  3.91 4.2 h  12.97 4.2 0
+} {
+    each_side { place capacitor $x $y $orient }
+}
+
+each_side {
+    # top plates
+    horizontal m4 8.0 -15.0 18.8 0.6
+    rect m4 -14.6 6.9 -9.9 7.7
+    rect m4 9.9 6.9 14.6 7.7
+    rect m4 17.2 -0.76 18.8 8.3
+    horizontal m4 -0.48 -7.4 18.8 0.56
+    rect m4 -7.0 -1.5 -2.3 -0.76
+    rect m4 2.3 -1.5 7.0 -0.76
+
+    # top plates down to met2
+    rect m3 18.2 -0.05 18.8 0.55
+    via2 18.5 0.25
+    via3 18.5 0.25
+
+    # bottom plates
+    foreach x {-15.9 15.9 -1.0} { via2 $x 7.0 }
+    horizontal m2 7.75 -16.1 16.1 0.4
+    vertical m2 -15.9 6.8 7.95 0.4
+    vertical m2 15.9 6.8 7.95 0.4
+    horizontal m2 -7.0 0.8 12.0 0.4
+}
+
+# INPUT PAIR
+
+each_side {
+    # rows ABBA over BAAB
+    place input_row 0 2.92
+    place dummy -6.4 2.92
+    place dummy 6.4 2.92
+
+    # gates
+    rect m1 -4.995 0.685 -2.745 0.915
+    rect m1 2.745 0.685 4.995 0.915
+    rect m1 -2.415 0.685 2.415 0.915
+    foreach x {-3.87 3.87} {
+        vertical m1 $x 0.09 0.915 0.32
+        via1 $x 0.25
+    }
+    vertical m1 0.4 -0.41 0.915 0.32
+    via1 0.4 -0.25
+    horizontal m2 0.25 -4.2 18.8 0.32
+
+    # drains
+    rect m2 -8.6 3.3 4.2 4.5
+    rect m2 -1.6 1.65 8.6 2.85
+    foreach x {-3.87 3.87 -8.4} { via1_column $x 3.45 4.35 }
+    foreach x {-1.29 1.29 8.4} { via1_column $x 1.8 2.7 }
+    vertical m1 -8.4 -2.85 4.5 0.4
+}
+
+# sources
+horizontal m1 5.6 -9.2 9.2 0.4
+horizontal m1 -5.6 -9.2 9.2 0.4
+foreach k {0 2 4 6 8} {
+    set x [expr {-5.16 + 1.29 * $k}]
+    vertical m1 $x 5.0 5.5 0.23
+    vertical m1 $x -5.5 -5.0 0.23
+}
+vertical m1 -9.0 -5.8 5.8 0.4
+vertical m1 9.0 -5.8 5.8 0.4
+
+# dummies
+foreach s {1 -1} {
+    rect psd [expr {$s * 7.5}] -5.0 [expr {$s * 7.92}] 5.0
+    rect li [expr {$s * 7.585}] -5.0 [expr {$s * 7.835}] 5.0
+    rect psc [expr {$s * 7.625}] -4.8 [expr {$s * 7.795}] 4.8
+    foreach y {0.8 -0.8} {
+        horizontal li $y [expr {$s * 5.67}] [expr {$s * 7.835}] 0.17
+        foreach x {5.755 7.045} {
+            set low [expr {$y > 0 ? 0.715 : -1.055}]
+            vertical li [expr {$s * $x}] $low [expr {$low + 0.34}] 0.17
+        }
+    }
+    mcon [expr {$s * 7.71}] 4.85
+    via1 [expr {$s * 7.71}] 4.85
+    vertical m2 [expr {$s * 7.71}] 4.85 6.3 0.32
+    via1 [expr {$s * 7.71}] 6.3
+    vertical m1 [expr {$s * 7.71}] 6.3 8.4 0.3
+}
+
+# p and q to the latch
+foreach s {1 -1} {
+    vertical m2 [expr {$s * -8.4}] -6.46 [expr {$s > 0 ? -1.65 : -3.3}] 0.4
+    via1 [expr {$s * -8.4}] -6.3
+    vertical m1 [expr {$s * -8.4}] -10.96 -6.3 0.4
+}
+
+# LATCH
+
+# oa left, ob right
+place tail 0 -11.655
+foreach s {1 -1} {
+    place reset_pmos [expr {$s * 1.45}] -11.68
+    place reset_pmos [expr {$s * 2.45}] -11.68
+    place latch_pmos [expr {$s * 3.9}] -10.68
+    place latch_nmos [expr {$s * 6.05}] -10.655
+    rect nwell [expr {$s * 4.87}] -12.5 [expr {$s * 0.905}] -8.2
+
+    # well tap
+    rect nsd [expr {$s * 4.5}] -8.7 [expr {$s * 1.3}] -8.4
+    rect li [expr {$s * 4.5}] -8.7 [expr {$s * 1.3}] -8.4
+    rect nsc [expr {$s * 4.35}] -8.635 [expr {$s * 1.45}] -8.465
+    rect mcon [expr {$s * 4.35}] -8.635 [expr {$s * 1.45}] -8.465
+    rect m1 [expr {$s * 4.66}] -8.73 [expr {$s * 1.2}] -8.37
+    vertical m1 [expr {$s * 4.545}] -9.0 -8.37 0.23
+    vertical m1 [expr {$s * 2.23}] -11.0 -8.37 0.23
+    vertical m1 [expr {$s * 1.23}] -11.0 -8.37 0.23
+    via1 [expr {$s * 3.0}] -8.55
+
+    # outputs
+    rect m2 [expr {$s * 5.565}] -10.25 [expr {$s * 2.51}] -9.75
+    vertical m1 [expr {$s * 2.67}] -11.0 -9.84 0.23
+    foreach x {5.405 3.255 2.67} { via1 [expr {$s * $x}] -10.0 }
+
+    # p and q
+    rect m2 [expr {$s * 8.6}] -11.05 [expr {$s * 1.51}] -10.55
+    vertical m1 [expr {$s * 1.67}] -11.0 -10.64 0.23
+    foreach x {8.4 6.695 1.67} { via1 [expr {$s * $x}] -10.8 }
+
+    # cross coupling
+    set gate [expr {$s > 0 ? -13.0 : -13.6}]
+    set drain [expr {$s > 0 ? -13.6 : -13.0}]
+    rect li [expr {$s * 6.55}] -12.405 [expr {$s * 3.4}] -12.19
+    mcon [expr {$s * 4.65}] -12.3 0
+    vertical m1 [expr {$s * 4.65}] $gate -12.3 0.29
+    via1 [expr {$s * 4.65}] $gate
+    vertical m1 [expr {$s * 5.405}] $drain -12.0 0.23
+    via1 [expr {$s * 5.405}] $drain
+}
+horizontal m2 -13.0 -5.565 4.81 0.32
+horizontal m2 -13.6 -4.81 5.565 0.32
+
+# tail and reset clock
+rect li -2.615 -12.405 2.615 -12.19
+mcon -0.81 -12.3 0
+vertical m1 -0.81 -14.1 -12.3 0.29
+via1 -0.81 -14.1
+vertical m2 -0.81 -15.0 -14.1 0.32
+vertical m1 -0.395 -11.0 -5.6 0.4
+vertical m1 0.395 -14.6 -12.0 0.23
+
+# SWITCHES AND PHASE DRIVERS
+# Drawn for the A side at the right, then turned for the B side, where reft
+# takes the place of trk and xferb arrives from the A side's inverter.
+
+each_side {
+    # switch column
+    place switch_nmos 10.4 3.445
+    place switch_nmos 11.4 3.445
+    place switch_nmos_wide 12.7 3.445
+    place switch_pmos_wide 14.65 3.42
+    place switch_pmos 16.2 3.42
+    place switch_pmos 17.6 3.42
+    rect poly 12.295 1.16 13.105 1.49
+    rect li 12.295 1.24 13.105 1.41
+    rect li 14.155 1.195 15.145 1.365
+    rect nwell 13.685 1.1 18.245 6.45
+    foreach x {10.4 11.4 12.7 14.65 16.2 17.6} {
+        rect li [expr {$x - 0.165}] 0.8 [expr {$x + 0.165}] 1.4
+        mcon $x 0.95
+    }
+
+    # switch tracks
+    horizontal m2 2.0 10.46 18.56 0.4
+    vertical m2 18.4 0.09 2.2 0.32
+    foreach x {10.62 17.28} { via1 $x 2.0 }
+    horizontal m2 2.8 10.02 18.76 0.4
+    foreach x {10.18 17.92 18.6} { via1 $x 2.8 }
+    horizontal m2 3.6 11.02 [expr {$turn > 0 ? 21.4 : 19.21}] 0.4
+    foreach x {11.18 16.52} { via1 $x 3.6 }
+    horizontal m2 4.4 12.06 19.21 0.4
+    foreach x {12.22 13.18 14.01 15.29 19.05} { via1 $x 4.4 }
+    horizontal m2 5.2 9.45 16.1 0.4
+    foreach x {9.6 11.62 12.7 14.65 15.88} { via1 $x 5.2 }
+    vertical m2 15.9 5.0 6.8 0.4
+    vertical m1 9.6 -7.0 5.2 0.3
+    via1 9.6 -7.0
+    if {$turn < 0} {
+        via1 19.05 3.6
+        horizontal m2 2.8 18.6 21.4 0.4
+        horizontal m2 4.4 19.05 21.4 0.4
+    }
+
+    # switch well tap
+    rect nsd 14.1 5.95 18.0 6.25
+    rect li 14.1 5.95 18.0 6.25
+    rect nsc 14.25 6.015 17.85 6.185
+    rect mcon 14.25 6.015 17.85 6.185
+    rect m1 14.0 5.92 18.1 6.28
+    via1 17.9 6.1
+    horizontal m2 6.1 17.9 20.4 0.32
+    via1 20.4 6.1
+
+    # phase inverters
+    set inverters [expr {$turn > 0 ? {11.18 14.43 15.98 17.38} : {11.18 15.98 17.38}}]
+    foreach x $inverters {
+        inverter $x -5.6
+        vertical m1 [expr {$x - 0.22}] -5.95 -5.6 0.23
+        via1 [expr {$x - 0.22}] -5.95
+        vertical m1 [expr {$x - 0.22}] -3.0 -2.4 0.23
+        mcon [expr {$x - 0.22}] -2.55 0
+        via1 [expr {$x - 0.22}] -2.65
+    }
+    rect nwell 9.9 -4.5 18.1 -2.2
+    rect nsd 10.1 -2.7 17.9 -2.4
+    rect li 10.1 -2.7 17.9 -2.4
+    rect nsc 10.25 -2.635 17.75 -2.465
+    horizontal m2 -5.95 10.0 21.15 0.4
+    via1 21.15 -5.95
+    horizontal m2 -2.65 10.0 20.4 0.4
+    via1 20.4 -2.65
+
+    # gate drive lines
+    foreach x {11.4 16.2 17.6} { vertical m1 $x -3.0 0.95 0.23 }
+    if {$turn > 0} {
+        vertical m1 14.65 -3.0 0.95 0.23
+    } else {
+        vertical m1 14.65 -2.0 0.95 0.3
+    }
+    vertical m1 10.4 -3.4 0.95 0.3
+    vertical m1 12.7 -4.0 0.95 0.3
+
+    # chain and port lines
+    horizontal m2 -5.2 10.32 17.76 0.32
+    via1 17.6 -5.2
+    vertical m1 10.48 -5.36 -4.68 0.29
+    via1 10.48 -5.2
+    horizontal m2 -4.6 11.24 15.44 0.32
+    via1 11.4 -4.6
+    vertical m1 15.28 -4.97 -4.44 0.29
+    via1 15.28 -4.6
+    horizontal m2 -4.0 12.54 [expr {$turn > 0 ? 21.4 : 19.66}] 0.32
+    foreach x {12.7 19.5} { via1 $x -4.0 }
+    if {$turn > 0} {
+        vertical m1 13.73 -4.97 -3.84 0.29
+        via1 13.73 -4.0
+    }
+    horizontal m2 -3.4 10.24 21.4 0.32
+    via1 10.4 -3.4
+    vertical m1 16.68 -4.97 -3.24 0.29
+    via1 16.68 -3.4
+    horizontal m2 -2.0 14.49 20.11 0.32
+    foreach x {14.65 19.95} { via1 $x -2.0 }
+}
+
+# SUPPLY AND CROSSING LINES
+# Met3 is kept under the array's lower edge, at least 1.2 um from the bottom
+# plates, where it carries vcm, vref, xfer and xferb across to the B side.
+
+horizontal m2 -8.55 -20.4 20.4 0.32
+vertical m1 20.4 -8.55 6.1 0.3
+vertical m1 -20.4 -8.55 2.65 0.3
+foreach s {1 -1} { via1 [expr {$s * 20.4}] -8.55 }
+foreach {x right left y} {
+    18.6   2.8 -2.8 -9.1
+    19.05  4.4 -3.6 -9.75
+    19.5  -4.0  4.0 -10.4
+    19.95 -2.0  2.0 -11.05
+} {
+    vertical m1 $x $y $right 0.3
+    vertical m1 -$x $y $left 0.3
+    foreach s {1 -1} {
+        via1 [expr {$s * $x}] $y
+        via2 [expr {$s * $x}] $y
+    }
+    horizontal m3 $y [expr {-$x - 0.2}] [expr {$x + 0.2}] 0.3
+}
+
+# OUTPUT LOGIC
+
+# gates and supplies
+foreach {x kind} {
+    10.0 inverter  11.5 nor2  14.6 inverter
+    -16.2 nor2  -13.2 nor2  -10.2 inverter
+} {
+    $kind $x -12.6
+    if {$kind eq "inverter"} {
+        set vdd [expr {$x - 0.22}]
+        set vss [expr {$x - 0.22}]
+        vertical m1 $vdd -10.0 -8.4 0.23
+    } else {
+        set vdd [expr {$x + 1.22}]
+        set vss [expr {$x + 0.22}]
+        vertical m1 $vdd -9.0 -8.4 0.23
+    }
+    mcon $vdd -8.55 0
+    via1 $vdd -8.55
+    vertical m1 $vss -12.95 -12.6 0.23
+}
+foreach s {1 -1} {
+    rect m1 [expr {$s * 9.0}] -13.15 [expr {$s * 21.15}] -12.75
+}
+rect nwell 9.4 -11.5 15.5 -8.2
+rect nwell -17.0 -11.5 -9.4 -8.2
+foreach {x1 x2} {9.6 15.3 -16.8 -9.6} {
+    rect nsd $x1 -8.7 $x2 -8.4
+    rect li $x1 -8.7 $x2 -8.4
+    rect nsc [expr {$x1 + 0.15}] -8.635 [expr {$x2 - 0.15}] -8.465
+}
+
+# ob to xb, db and done
+horizontal m2 -13.6 5.4 9.46 0.32
+vertical m2 9.3 -13.6 -11.825 0.32
+via1 9.3 -11.825
+foreach x {10.22 10.75} { via1 $x -11.825 }
+horizontal m2 -11.825 10.06 10.91 0.32
+vertical m2 10.5 -13.0 -11.825 0.38
+via2 10.5 -13.0
+via1 13.25 -11.825
+vertical m2 13.25 -11.825 -11.7 0.38
+via2 13.25 -11.7
+via2 12.0 -12.35
+via1 13.9 -11.825
+vertical m2 13.9 -13.65 -11.825 0.32
+via2 13.9 -13.65
+via1 14.82 -12.35
+vertical m2 14.82 -15.0 -12.35 0.32
+vertical m2 12.5 -15.0 -12.35 0.32
+
+# oa to xa, d and doneb
+horizontal m2 -13.0 -11.06 -5.4 0.32
+vertical m2 -10.9 -13.0 -11.825 0.32
+via1 -10.9 -11.825
+horizontal m2 -10.6 -17.11 -9.82 0.32
+foreach x {-9.98 -13.95 -16.95} { via1 $x -10.6 }
+foreach x {-13.95 -16.95} { vertical m1 $x -11.825 -10.6 0.29 }
+via1 -11.45 -11.825
+vertical m2 -11.45 -12.35 -11.825 0.38
+via2 -11.45 -12.35
+vertical m2 -12.7 -12.35 -11.7 0.38
+via2 -12.7 -11.7
+vertical m2 -13.0 -15.0 -12.35 0.32
+via1 -14.45 -11.825
+vertical m2 -14.45 -13.0 -11.825 0.38
+via2 -14.45 -13.0
+vertical m2 -15.7 -13.65 -12.35 0.38
+via2 -15.7 -13.65
+
+# d, db, xb and doneb across
+horizontal m3 -11.7 -12.9 13.45 0.3
+horizontal m3 -12.35 -11.65 12.2 0.3
+horizontal m3 -13.0 -14.65 10.7 0.3
+horizontal m3 -13.65 -15.9 14.1 0.3
+
+# GUARD RING
+# The tap stops 0.125 um short of the metal's outer edge so that its implant
+# stays inside the cell outline.
+
+foreach {x1 y1 x2 y2} {
+    -21.4 -15.0 21.4 -14.5
+    -21.4 8.2 21.4 8.7
+    -21.4 -15.0 -20.9 8.7
+    20.9 -15.0 21.4 8.7
+} {
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} {
+    -21.275 -14.875 21.275 -14.5
+    -21.275 8.2 21.275 8.575
+    -21.275 -14.875 -20.9 8.575
+    20.9 -14.875 21.275 8.575
+} {
+    rect psd $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} {
+    -20.8 -14.775 20.8 -14.605
+    -20.8 8.305 20.8 8.475
+    -21.17 -14.4 -21.0 8.1
+    21.0 -14.4 21.17 8.1
+} {
+    rect psc $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+}
+
+# PORTS
+
+pin VDD 1 m2 19.6 -8.71 20.0 -8.39
+pin VSS 2 m1 -21.4 -15.0 -20.9 -14.5
+pin VIN 3 m2 20.9 3.4 21.4 3.8
+pin VREF 4 m2 -21.4 -4.6 -20.9 -4.2
+pin VCM 5 m2 -21.4 -3.0 -20.9 -2.6
+pin TRK 6 m2 20.9 -3.56 21.4 -3.24
+pin REFT 7 m2 -21.4 3.24 -20.9 3.56
+pin XFER 8 m2 20.9 -4.16 21.4 -3.84
+pin LAT 9 m2 -0.97 -15.0 -0.65 -14.6
+pin D 10 m2 -13.16 -15.0 -12.84 -14.6
+pin DB 11 m2 12.34 -15.0 12.66 -14.6
+pin DONE 12 m2 14.66 -15.0 14.98 -14.6
+
+}
+
+file mkdir build/sky130/gds
+gds write build/sky130/gds/gelda_comp.gds
+quit -noprompt
