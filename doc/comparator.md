@@ -49,12 +49,30 @@ The pair's sensitivity of 1.23 is 1/alpha at the moment of decision. The latch t
 
 ## Measured offset
 
-MEASURED_OFFSET
+`signoff run signoff/stage1_sky130.toml` measures the offset rows on the extracted layout with 40 fixed-seed samples at tt. The run of 22 December 2026 gave these sigmas, against a limit of 2 mV and a stretch target of 1 mV:
+
+| threshold | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
+|---|---|---|---|---|---|---|---|
+| extracted layout, mV | 1.49 | 1.49 | 1.50 | 1.49 | 1.50 | 1.52 | 1.56 |
+| schematic, mV | 1.02 | 1.04 | 1.01 | 1.01 | 1.04 | 1.16 | 1.40 |
+
+The schematic row comes from `signoff sim signoff/stage1_sky130.toml offset --schematic`, run before the XFER switches were widened, which is why V6 and V7 stand out there. Every binding row is met. The stretch rows are missed by about half a millivolt.
+
+The layout raises the sigma by about a quarter. Two 160-sample Monte Carlo runs during design, with the bisection at V4, gave 1.05 mV on the schematic and 1.32 mV on the extracted netlist, and 1.27 mV on the extracted netlist with every wiring capacitor removed. So the rise comes from the devices as extracted and not from the wiring. The sensitivities on the extracted netlist (1.31 for the pair, 0.105 and 0.008 for the latch) hardly differ from the schematic's, so the Pelgrom estimate misses a term of about 0.7 mV there. Finding it is left to the tool's offset model.
+
+The second simulation is `gelda prove sky130`: a plain ngspice Monte Carlo loop on the schematic, 40 seeds, one deck per seed, in which the phases run periodically at 20 ns and VIN climbs a staircase of 0.25 mV per conversion through V4. It gave 1.055 mV, against 1.494 mV from signoff on the extracted layout. The agreement test (tests/agreement-offset.test) passes when the two lie within a factor of 1.5 of each other, which still catches a factor of 2 but leaves little room for the quarter that the layout adds.
 
 ## Decision time
 
-DECISION_TIME
+Decision time runs from the rise of LAT to the rise of DONE, for VIN 1 mV above and below VREF, the slower sign taken, at V3 and V4 (Gelda design review, R3). `signoff sim signoff/stage1_sky130.toml decision --corner C` on the extracted layout gave:
+
+| corner | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| at V3, ns | 4.22 | 6.97 | 7.01 | 3.35 |
+| at V4, ns | 4.19 | 7.01 | 7.12 | 3.35 |
+
+At ss_cold, 7.1 ns leaves room within the 20 ns decision budget for C1 and the flash in turn, though not for two full decisions plus the reference settling of the flash. The bench has no row of the specification, so `signoff run` does not run it.
 
 ## Area
 
-AREA
+signoff's LVS figure is 1014.4 um2 (42.8 um x 23.7 um). The MIM array of eight 6 um x 6 um units in ABBA over BAAB sets the outline, and the transistors sit under it. The input pair is two rows, ABBA over BAAB, with two fingers of W = 4 um per unit and a dummy at each row end. The wiring adds 302 fF in all, with ga and gb at 44.2 fF and 44.9 fF. Four comparators take about 4,060 um2 against the plan's 2,500 um2 share of a 5,000 um2 stage, and within the 20,000 um2 limit and the 10,000 um2 stretch target.
