@@ -41,7 +41,7 @@ test: build
 	tclsh tests/run.tcl unit
 	./gelda prove $(KIT)
 	signoff run signoff/stage1_$(KIT).toml
-	tclsh tests/run.tcl agreement
+	tclsh tests/run.tcl unit agreement
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ checked. Status is one of: built and checked, built, or not built yet (with the 
    * - R3
      - no input pair conducts at V3 on SKY130 at ss, -40 C, 1.62 V
      - sampled capacitive input, gates reset to VCM near mid-supply
-     - decision time at ss_cold in doc/comparator.md; built
+     - own rows decision_v3 and decision_v4 (at most 10 ns, 7.1 ns at ss_cold on the extracted layout); built and checked
    * - R4
      - kickback lands unequally on VIN and on the taps
      - both plates on the same tap through equal switches when the latch fires

@@ -1,13 +1,13 @@
-# Runs the suites of one group and ends with the line 'N passed, N failed'. A case named in
+# Runs the suites of the groups named and ends with the line 'N passed, N failed'. A case named in
 # tests/misses is a known miss: it still runs and is printed, but does not fail the run.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require gelda
 cd $root
 
-set group [lindex $argv 0]
-if {$group eq ""} {
-    puts stderr "usage: tclsh tests/run.tcl GROUP"
+set groups $argv
+if {![llength $groups]} {
+    puts stderr "usage: tclsh tests/run.tcl GROUP ..."
     exit 2
 }
 
@@ -72,10 +72,14 @@ proc near {value expected tolerance} {
 }
 
 # SUITES
-set suites [lsort [glob -nocomplain -directory tests $group-*.test]]
-if {![llength $suites]} {
-    puts stderr "no suites for group $group"
-    exit 2
+set suites {}
+foreach group $groups {
+    set found [lsort [glob -nocomplain -directory tests $group-*.test]]
+    if {![llength $found]} {
+        puts stderr "no suites for group $group"
+        exit 2
+    }
+    lappend suites {*}$found
 }
 foreach suite $suites {
     puts "# [file tail $suite]"
@@ -85,7 +89,7 @@ foreach suite $suites {
     }
 }
 foreach name $misses {
-    if {$name ni $seen && [string match $group-* $name]} {
+    if {$name ni $seen && [lsearch -exact $groups [lindex [split $name -] 0]] >= 0} {
         incr failed
         puts "FAIL  $name is listed in tests/misses but no such case ran"
     }

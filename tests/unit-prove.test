@@ -67,28 +67,28 @@ case unit-prove-crash {
 
 # SIGN-OFF TABLE
 case unit-signoff-value-read {
-    set value [gelda::prove::signoff_value tests/cases/values_good.csv offset_v4 extracted]
+    set value [gelda::prove::signoff_value tests/cases/values_good.csv offset_v4 layout]
     check {$value == 1.0146} "offset_v4 read as $value"
 }
 
 case unit-signoff-value-missing-row {
-    fails {gelda::prove::signoff_value tests/cases/values_good.csv offset_v7 extracted} "*stands 0 times*"
+    fails {gelda::prove::signoff_value tests/cases/values_good.csv offset_v7 layout} "*stands 0 times*"
 }
 
 case unit-signoff-value-missing-file {
-    fails {gelda::prove::signoff_value tests/cases/none.csv offset_v4 extracted} "*no sign-off table*"
+    fails {gelda::prove::signoff_value tests/cases/none.csv offset_v4 layout} "*no sign-off table*"
 }
 
 case unit-signoff-value-garbled {
-    fails {gelda::prove::signoff_value tests/cases/values_garbled.csv offset_v4 extracted} "*no number*"
+    fails {gelda::prove::signoff_value tests/cases/values_garbled.csv offset_v4 layout} "*no number*"
 }
 
 case unit-signoff-value-short-line {
-    fails {gelda::prove::signoff_value tests/cases/values_short.csv offset_v4 extracted} "*garbled*"
+    fails {gelda::prove::signoff_value tests/cases/values_short.csv offset_v4 layout} "*garbled*"
 }
 
 case unit-signoff-value-schematic {
-    fails {gelda::prove::signoff_value tests/cases/values_schematic.csv offset_v4 extracted} "*schematic netlist*"
+    fails {gelda::prove::signoff_value tests/cases/values_schematic.csv offset_v4 layout} "*schematic netlist*"
 }
 
 # OWN TABLE

@@ -71,7 +71,7 @@ Decision time runs from the rise of LAT to the rise of DONE, for VIN 1 mV above 
 | at V3, ns | 4.22 | 6.97 | 7.01 | 3.35 |
 | at V4, ns | 4.19 | 7.01 | 7.12 | 3.35 |
 
-At ss_cold, 7.1 ns leaves room within the 20 ns decision budget for C1 and the flash in turn, though not for two full decisions plus the reference settling of the flash. The bench has no row of the specification, so `signoff run` does not run it.
+The plan splits each conversion into 20 ns of decision and 80 ns of analog settling at ss_cold, and C1 and the flash decide in turn inside the 20 ns. The configuration therefore carries two rows of our own, decision_v3 and decision_v4, at most 10 ns each at every corner, and `signoff run` measures them on the extracted layout with the figures above.
 
 ## Area
 
