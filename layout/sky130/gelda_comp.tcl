@@ -34,6 +34,15 @@ proc gelda::pad {layer x y width} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+proc gelda::frame {layers x1 y1 x2 y2 width} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+        rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+        rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+    }
+}
+
 proc gelda::mcon {x y {landing 1}} {
     if {$landing} {pad li $x $y 0.25}
     pad m1 $x $y 0.29
@@ -531,23 +540,8 @@ horizontal m3 -13.65 -15.9 14.1 0.3
 # The tap stops 0.125 um short of the metal's outer edge so that its implant
 # stays inside the cell outline.
 
-foreach {x1 y1 x2 y2} {
-    -21.4 -15.0 21.4 -14.5
-    -21.4 8.2 21.4 8.7
-    -21.4 -15.0 -20.9 8.7
-    20.9 -15.0 21.4 8.7
-} {
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} {
-    -21.275 -14.875 21.275 -14.5
-    -21.275 8.2 21.275 8.575
-    -21.275 -14.875 -20.9 8.575
-    20.9 -14.875 21.275 8.575
-} {
-    rect psd $x1 $y1 $x2 $y2
-}
+frame {li m1} -21.4 -15.0 21.4 8.7 0.5
+frame psd -21.275 -14.875 21.275 8.575 0.375
 foreach {x1 y1 x2 y2} {
     -20.8 -14.775 20.8 -14.605
     -20.8 8.305 20.8 8.475
