@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} 3120 30 0 1 {name=l67 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 3120 0 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 0 0 0 {name=s2p
 L=0.35
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 3720 30 0 1 {name=l75 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3720 0 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=s4p
 L=0.35
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 3120 230 0 1 {name=l91 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 3120 200 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 200 0 0 {name=s2n
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} 3720 230 0 1 {name=l99 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 3720 200 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 200 0 0 {name=s4n
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1146,3 +1146,75 @@ C {devices/ipin.sym} -500 320 0 0 {name=p9 lab=LAT}
 C {devices/opin.sym} -500 360 0 0 {name=p10 lab=D}
 C {devices/opin.sym} -500 400 0 0 {name=p11 lab=DB}
 C {devices/opin.sym} -500 440 0 0 {name=p12 lab=DONE}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 380 0 0 {name=s2pb
+L=0.35
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 380 0 0 {name=l261 sig_type=std_logic lab=xferb}
+C {devices/lab_pin.sym} 3420 350 0 1 {name=l262 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 3420 410 0 1 {name=l263 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 3420 380 0 1 {name=l264 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 540 0 0 {name=s2nb
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 540 0 0 {name=l265 sig_type=std_logic lab=XFER}
+C {devices/lab_pin.sym} 3420 510 0 1 {name=l266 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 3420 570 0 1 {name=l267 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 3420 540 0 1 {name=l268 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 380 0 0 {name=s4pb
+L=0.35
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3980 380 0 0 {name=l269 sig_type=std_logic lab=xferb}
+C {devices/lab_pin.sym} 4020 350 0 1 {name=l270 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 4020 410 0 1 {name=l271 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 4020 380 0 1 {name=l272 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 540 0 0 {name=s4nb
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3980 540 0 0 {name=l273 sig_type=std_logic lab=XFER}
+C {devices/lab_pin.sym} 4020 510 0 1 {name=l274 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 4020 570 0 1 {name=l275 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 4020 540 0 1 {name=l276 sig_type=std_logic lab=VSS}
