@@ -53,7 +53,7 @@ checked. Status is one of: built and checked, built, or not built yet (with the 
    * - R10
      - a 1.6 mV offset target leaves a binding row to the seed
      - size to 1.3 mV until the prediction error is measured
-     - offset rows; the comparator's estimate is 1.07 mV
+     - offset rows; the comparator's estimate is 1.05 mV, its layout measures 1.28 mV over 300 samples
    * - R11
      - CI does not fit 60 minutes on two cores
      - 100 CPU minutes, full ramp at tt only, short ramp elsewhere

@@ -40,27 +40,29 @@ The offset is estimated from Pelgrom terms scaled by each device group's input-r
 
 | group | devices | W x L per side | sigma(dVT) | sensitivity | input-referred |
 |---|---|---|---|---|---|
-| input pair | xm1*, xm2* | 4 x 8 um x 1 um | 0.831 mV | 1.230 | 1.022 mV |
-| latch NMOS | xm3, xm4 | 3 um x 1 um | 2.714 mV | 0.109 | 0.296 mV |
+| input pair | xm1*, xm2* | 4 x 8 um x 1 um | 0.831 mV | 1.211 | 1.006 mV |
+| latch NMOS | xm3, xm4 | 3 um x 1 um | 2.714 mV | 0.113 | 0.307 mV |
 | latch PMOS | xm5, xm6 | 3 um x 1 um | 5.658 mV | 0.008 | 0.045 mV |
-| sum of squares | | | | | 1.065 mV |
+| sum of squares | | | | | 1.053 mV |
 
-The pair's sensitivity of 1.23 is 1/alpha at the moment of decision. The latch terms are divided by the integration gain, which the weak tail (W = 1 um, L = 0.5 um) keeps near 9. The switches' charge injection and the MIM mismatch are left out, so the estimate is a lower bound. It lies below the sizing target of 1.3 mV (Gelda design review, R10), and the measured figures below close the loop. The sizes are hand-picked. The least-area search belongs to the tool.
+The pair's sensitivity of 1.21 is 1/alpha at the moment of decision. The latch terms are divided by the integration gain, which the weak tail (W = 1 um, L = 0.5 um) keeps near 9. The switches' charge injection and the MIM mismatch are left out, so the estimate is a lower bound. It lies below the sizing target of 1.3 mV (Gelda design review, R10), and the measured figures below show how far it falls short. The sizes are hand-picked. The least-area search belongs to the tool.
 
 ## Measured offset
 
-`signoff run signoff/stage1_sky130.toml` measures the offset rows on the extracted layout with 40 fixed-seed samples at tt. The run of 22 December 2026 gave these sigmas, against a limit of 2 mV and a stretch target of 1 mV:
+`signoff run signoff/stage1_sky130.toml` measures the offset rows on the extracted layout with 40 fixed-seed samples at tt. The run of 22 December 2026 gave the first row below, against a limit of 2 mV and a stretch target of 1 mV. The other rows come from `signoff sim signoff/stage1_sky130.toml offset --corner tt`, with `--schematic` where named, the same evening.
 
-| threshold | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
+| sigma, mV | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
 |---|---|---|---|---|---|---|---|
-| extracted layout, mV | 1.49 | 1.49 | 1.50 | 1.49 | 1.50 | 1.52 | 1.56 |
-| schematic, mV | 1.02 | 1.04 | 1.01 | 1.01 | 1.04 | 1.16 | 1.40 |
+| layout, 40 samples (the signed-off figure) | 1.49 | 1.49 | 1.50 | 1.49 | 1.50 | 1.52 | 1.56 |
+| layout, 300 samples | 1.28 | 1.28 | 1.28 | 1.28 | 1.29 | 1.32 | 1.37 |
+| schematic, 40 samples | 1.07 | 1.08 | 1.09 | 1.08 | 1.08 | 1.09 | 1.13 |
+| schematic, 300 samples | 1.19 | 1.20 | 1.20 | 1.20 | 1.21 | 1.24 | 1.30 |
 
-The schematic row comes from `signoff sim signoff/stage1_sky130.toml offset --schematic`, run before the XFER switches were widened, which is why V6 and V7 stand out there. Every binding row is met. The stretch rows are missed by about half a millivolt.
+Every binding row is met. The stretch rows are missed. With 300 samples the layout lies 7 % above the schematic, and the 40-sample figures lie 16 % above and 10 % below their 300-sample values, as the plan's 0.78 to 1.22 band for 40 samples allows. The Pelgrom estimate of 1.05 mV is 12 % below the schematic's 300-sample figure, since it leaves out the switches.
 
-The layout raises the sigma by about a quarter. Two 160-sample Monte Carlo runs during design, with the bisection at V4, gave 1.05 mV on the schematic and 1.32 mV on the extracted netlist, and 1.27 mV on the extracted netlist with every wiring capacitor removed. So the rise comes from the devices as extracted and not from the wiring. The sensitivities on the extracted netlist (1.31 for the pair, 0.105 and 0.008 for the latch) hardly differ from the schematic's, so the Pelgrom estimate misses a term of about 0.7 mV there. Finding it is left to the tool's offset model.
+The schematic draws each XFER switch as two units of W = 4 um, as the layout does. The kit's mismatch model is binned by width, and a 160-sample run during design gave 1.05 mV with one W = 8 um unit and 1.22 mV with two W = 4 um units, so a schematic with the single unit had read low against the layout.
 
-The second simulation is `gelda prove sky130`: a plain ngspice Monte Carlo loop on the schematic, 40 seeds, one deck per seed, in which the phases run periodically at 20 ns and VIN climbs a staircase of 0.25 mV per conversion through V4. It gave 1.055 mV, against 1.494 mV from signoff on the extracted layout. The agreement test (tests/agreement-offset.test) passes when the two lie within a factor of 1.5 of each other, which still catches a factor of 2 but leaves little room for the quarter that the layout adds.
+The second simulation is `gelda prove sky130`: a plain ngspice Monte Carlo loop on the schematic, 40 seeds, one deck per seed, in which the phases run periodically at 20 ns and VIN climbs a staircase of 0.25 mV per conversion through V4. It gave 1.036 mV, against 1.494 mV from signoff on the extracted layout. The agreement test (tests/agreement-offset.test) passes when the two lie within a factor of 1.5 of each other, which still catches a factor of 2. These two 40-sample figures happen to lie near opposite ends of their bands, so the ratio of 1.44 sits close to the bound although the 300-sample ratio of layout to schematic is 1.07. With that true ratio, a new draw of samples, after any change to either netlist, crosses 1.5 with a probability of about 2 %.
 
 ## Decision time
 
