@@ -45,7 +45,7 @@ The offset is estimated from Pelgrom terms scaled by each device group's input-r
 | latch PMOS | xm5, xm6 | 3 um x 1 um | 5.658 mV | 0.008 | 0.045 mV |
 | sum of squares | | | | | 1.053 mV |
 
-The pair's sensitivity of 1.21 is 1/alpha at the moment of decision. The latch terms are divided by the integration gain, which the weak tail (W = 1 um, L = 0.5 um) keeps near 9. The switches' charge injection and the MIM mismatch are left out, so the estimate is a lower bound. It lies below the sizing target of 1.3 mV (Gelda design review, R10), and the measured figures below show how far it falls short. The sizes are hand-picked. The least-area search belongs to the tool.
+The pair's sensitivity of 1.21 is 1/alpha at the moment of decision. The latch terms are divided by the integration gain, which the weak tail (W = 1 um, L = 0.5 um) keeps near 9. The switches' charge injection and the MIM mismatch are left out, so the estimate is a lower bound. It lies below the sizing target of 1.3 mV (Gelda design review, R10), and the measured figures below show how far it falls short. The sizes were chosen from short Monte Carlo runs of the schematic. The least-area search belongs to the tool.
 
 ## Measured offset
 
