@@ -2,17 +2,12 @@
 proc stub_run {name bench offset_v} {
     set dir [file join build tests $name]
     file delete -force $dir
-    file mkdir $dir
     set handle [open $bench r]
     set lines [split [read $handle] \n]
     close $handle
     set deck [list [lindex $lines 0] ".param vdd=1.8" ".param stub_vos=$offset_v" \
         ".include [file normalize tests/cases/stub_comp.spice]"]
-    set handle [open [file join $dir run.sp] w]
-    puts $handle [join [concat $deck [lrange $lines 1 end]] \n]
-    close $handle
-    catch {exec sh -c "cd [list $dir] && ngspice -b run.sp 2>&1"} output
-    return $output
+    return [gelda::spice::run $dir run [join [concat $deck [lrange $lines 1 end]] \n]]
 }
 
 set names {}

@@ -1,15 +1,10 @@
 proc ramp_stub {name offset_v window step} {
     set dir [file join build tests $name]
     file delete -force $dir
-    file mkdir $dir
     set models ".param stub_vos=$offset_v"
     set deck [gelda::prove::ramp_deck $models [file normalize tests/cases/stub_comp.spice] \
         7 1.8 0.70711 $window $step]
-    set handle [open [file join $dir run.sp] w]
-    puts $handle $deck
-    close $handle
-    catch {exec sh -c "cd [list $dir] && ngspice -b run.sp 2>&1"} output
-    return $output
+    return [gelda::spice::run $dir run $deck]
 }
 
 # STAIRCASE OFFSET

@@ -54,10 +54,8 @@ dict for {group entry} $groups {
     set handle [open [file join $folder $group.spice] w]
     puts $handle [shifted $text $instances $step]
     close $handle
-    set handle [open [file join $folder $group.sp] w]
-    puts $handle "* sensitivity $group\n.lib $library tt\n.include $group.spice\n.param vdd=1.8\n$bench"
-    close $handle
-    catch {exec sh -c "cd $folder && ngspice -b $group.sp 2>&1"} output
+    set output [gelda::spice::run $folder $group \
+        "* sensitivity $group\n.lib $library tt\n.include $group.spice\n.param vdd=1.8\n$bench"]
     dict set results $group [dict get [gelda::spice::figures $output vos_v4_mv] vos_v4_mv]
 }
 

@@ -9,7 +9,6 @@ set library [file join $::env(PDK_ROOT) sky130A/libs.tech/combined/sky130.lib.sp
 set netlist [file normalize build/sky130/netlist/gelda_comp.spice]
 set folder build/sky130/study/vcm_hold
 file delete -force $folder
-file mkdir $folder
 
 set v1 [expr {sin(acos(-1) / 16)}]
 set v5 [expr {sin(5 * acos(-1) / 16)}]
@@ -62,10 +61,7 @@ end
 .endc
 .end
 }]
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle $deck
-    close $handle
-    catch {exec sh -c "cd $folder && ngspice -b $name.sp 2>&1"} output
+    set output [gelda::spice::run $folder $name $deck]
     dict set results $name [dict get [gelda::spice::figures $output shift_mv] shift_mv]
 }
 puts [format "threshold at V5 with an ideal VCM: %.3f mV; behind 100 kOhm and 10 pF: %.3f mV; shift %.3f mV" \

@@ -242,17 +242,17 @@ proc gelda::prove::own_values {path} {
         error "no Monte Carlo table $path; run 'gelda prove' first"
     }
     set handle [open $path r]
+    set text [read $handle]
+    close $handle
     set values {}
-    foreach line [split [read $handle] \n] {
+    foreach line [split $text \n] {
         if {$line eq "" || [string match #* $line] || $line eq "seed,vos_mv"} {
             continue
         }
         if {![regexp {^(\d+),([-+0-9.eE]+)$} $line -> seed value] || ![string is double -strict $value]} {
-            close $handle
             error "garbled line in $path: '$line'"
         }
         lappend values $value
     }
-    close $handle
     return $values
 }

@@ -45,3 +45,15 @@ proc gelda::spice::figures {text names} {
     }
     return $found
 }
+
+# BATCH RUN
+# Writes the deck as NAME.sp in its own folder and returns what ngspice printed. The exit
+# code is not trusted: callers read figures, and a missing figure fails there.
+proc gelda::spice::run {folder name deck} {
+    file mkdir $folder
+    set handle [open [file join $folder $name.sp] w]
+    puts $handle $deck
+    close $handle
+    catch {exec sh -c "cd [list $folder] && ngspice -b [list $name.sp] 2>&1"} output
+    return $output
+}
