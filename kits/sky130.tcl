@@ -1,0 +1,72 @@
+# SkyWater SKY130, ngspice models of the combined library
+set name sky130
+set title "SkyWater SKY130"
+set library sky130A/libs.tech/combined
+set spiceinit {}
+set length_unit 1e-6 ;# instance W and L are written in um
+
+# CORNERS
+# The four CI corners of the specification. Passives follow the corner's own res and cap.
+set corners {
+    tt      {process tt vdd 1.8  temp 27  passives nom}
+    ss_hot  {process ss vdd 1.62 temp 100 passives high}
+    ss_cold {process ss vdd 1.62 temp -40 passives high}
+    ff_hot  {process ff vdd 1.98 temp 100 passives low}
+}
+set passive_corners {nom high low}
+set mismatch_corner tt
+set fs 1.0
+
+# TRANSISTORS
+# internal is the BSIM4 device inside the kit's subcircuit, so that its operating point can be
+# read. Cdd adds the overlap and junction parts that BSIM4 reports apart from cdd.
+set transistors {
+    nfet {
+        model sky130_fd_pr__nfet_01v8 polarity n internal m.%s.msky130_fd_pr__nfet_01v8
+        lengths {0.15e-6 0.18e-6 0.25e-6 0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
+        operating {id gm gds cgg} cdd {cdd cgdo capbd}
+    }
+    pfet {
+        model sky130_fd_pr__pfet_01v8 polarity p internal m.%s.msky130_fd_pr__pfet_01v8
+        lengths {0.15e-6 0.18e-6 0.25e-6 0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
+        operating {id gm gds cgg} cdd {cdd cgdo capbd}
+    }
+}
+set switches {
+    nfet {model sky130_fd_pr__nfet_01v8_lvt internal m.%s.msky130_fd_pr__nfet_01v8_lvt length 0.15e-6}
+    pfet {model sky130_fd_pr__pfet_01v8_lvt internal m.%s.msky130_fd_pr__pfet_01v8_lvt length 0.35e-6}
+}
+
+# PASSIVES
+set resistor {model sky130_fd_pr__res_xhigh_po terminals 3}
+set capacitor {model sky130_fd_pr__cap_mim_m3_1 terminals 2}
+
+# Diffusion of a single finger as the kit's xschem symbols draw it, in um.
+proc geometry {width} {
+    set w [expr {$width / 1e-6}]
+    return [format "ad=%g pd=%g as=%g ps=%g" [expr {$w * 0.29}] [expr {2 * ($w + 0.29)}] \
+        [expr {$w * 0.29}] [expr {2 * ($w + 0.29)}]]
+}
+
+# MODEL LINES
+# The same pieces as the library's own sections, chosen apart for process and passives.
+proc models {root process passives mismatch} {
+    set dir [file join $root sky130A/libs.tech/combined]
+    set rescap [dict get {nom typical high high low low} $passives]
+    set lines [list \
+        ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]" \
+        ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" \
+        ".param process_mc_factor=1" \
+        ".param mismatch_factor=1"]
+    foreach file [list continuous/parameters_fet_$process.spice \
+            continuous/parameters_res_$passives.spice continuous/parameters_cap_$passives.spice \
+            continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice \
+            continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$process.spice \
+            corners/$process/specialized_cells.spice \
+            rescap/res_${rescap}__cap_${rescap}.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {
+        lappend lines ".include [file join $dir $file]"
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,105 @@
+namespace eval gelda::batch {}
+
+# BATCH RUNS
+# Runs named decks on a number of workers, each in a folder of its own and one ngspice run at a
+# time. A deck may write NAME.data beside its log. Returns NAME -> {log TEXT data TEXT}.
+# Any exit other than 0, a deck whose log is missing or an error line in a log fails the
+# whole batch.
+proc gelda::batch::run {kit folder jobs workers} {
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "worker count must be a positive integer, got '$workers'"
+    }
+    set names [dict keys $jobs]
+    if {[llength $names] == 0} {
+        error "no decks to run"
+    }
+    file mkdir $folder
+    set spiceinit [gelda::kit::spiceinit $kit]
+    set channels {}
+    set index 0
+    foreach slice [gelda::prove::slices $names $workers] {
+        set dir [file join $folder worker_$index]
+        file delete -force $dir
+        file mkdir $dir
+        if {$spiceinit ne ""} {
+            write [file join $dir .spiceinit] $spiceinit\n
+        }
+        foreach name $slice {
+            write [file join $dir $name.sp] [dict get $jobs $name]
+        }
+        set script "cd [list $dir] && for name in $slice; do ngspice -b \$name.sp > \$name.log 2>&1 || exit 1; done"
+        lappend channels [open |[list env OMP_NUM_THREADS=1 sh -c $script] r] $dir $slice
+        incr index
+    }
+    set failed {}
+    set results [dict create]
+    foreach {channel dir slice} $channels {
+        if {[catch {close $channel} message]} {
+            lappend failed "$dir: [string trim $message]"
+        }
+        foreach name $slice {
+            set record [dict create log {} data {}]
+            foreach {key extension} {log log data data} {
+                set path [file join $dir $name.$extension]
+                if {[file exists $path]} {
+                    dict set record $key [slurp $path]
+                } elseif {$key eq "log"} {
+                    lappend failed "$name left no log"
+                }
+            }
+            foreach line [split [dict get $record log] \n] {
+                if {[regexp {^\s*Error\M} $line]} {
+                    lappend failed "$name: [string trim $line]"
+                    break
+                }
+            }
+            dict set results $name $record
+        }
+    }
+    if {[llength $failed]} {
+        error "ngspice failed: [join $failed {; }]"
+    }
+    return $results
+}
+
+proc gelda::batch::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc gelda::batch::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# DATA COLUMNS
+# wrdata with wr_singlescale writes the scale and then each vector. Returns one list a row and
+# fails on a short, non-numeric or empty table.
+proc gelda::batch::columns {text count} {
+    set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "data row has [llength $fields] fields, expected $count: '$line'"
+        }
+        set row {}
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                error "data row is not numeric: '$line'"
+            }
+            lappend row [expr {double($value)}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "no data rows"
+    }
+    return $rows
+}
