@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 
-.PHONY: all build signoff test unit prove extract clean
+.PHONY: all build signoff test unit prove extract tables clean
 
 all: build signoff
 
@@ -34,6 +34,12 @@ signoff: build
 extract: build
 	signoff extract signoff/stage1_$(KIT).toml $(CELLS)
 
+# KIT TABLES
+# gelda characterise rewrites the committed tables; make test writes them into build/ and compares.
+tables:
+	./gelda characterise sky130
+	./gelda characterise sg13g2
+
 # TESTS
 unit:
 	tclsh tests/run.tcl unit
@@ -43,6 +49,9 @@ prove: build
 
 test: build
 	tclsh tests/run.tcl unit
+	./gelda characterise sky130 -out build/sky130/tables
+	./gelda characterise sg13g2 -out build/sg13g2/tables
+	tclsh tests/run.tcl characterise
 	./gelda prove $(KIT)
 	signoff run signoff/stage1_$(KIT).toml
 	signoff extract signoff/stage1_$(KIT).toml $(CELLS)

@@ -91,7 +91,7 @@ proc gelda::batch::columns {text count} {
         }
         set row {}
         foreach value $fields {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [regexp -nocase {^[-+]?(nan|inf)} $value]} {
                 error "data row is not numeric: '$line'"
             }
             lappend row [expr {double($value)}]

@@ -214,3 +214,30 @@ proc gelda::gmid::on_grid {lengths length} {
     }
     return 0
 }
+
+# OPERATING POINT
+# The same five quantities from a direct ngspice operating point of one device of the table's
+# width, as a second simulation for the lookup.
+proc gelda::gmid::operating_point {kit name corner_name length vds vgs runs} {
+    variable width
+    set device [device $kit $name]
+    set corner [gelda::kit::corner $kit $corner_name]
+    set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
+    set vectors [vectors $device x1]
+    set deck [join [list "* operating point of $name at $corner_name" \
+        [gelda::kit::corner_models $kit $corner_name] ".temp [dict get $corner temp]" \
+        "vd d 0 [expr {$sign * $vds}]" "vg g 0 [expr {$sign * $vgs}]" \
+        "x1 d g 0 0 [dict get $device model] [gelda::kit::size $kit $width $length] [gelda::kit::geometry $kit $width]" \
+        .control "set num_threads=1" "set wr_singlescale" "save [join $vectors]" op \
+        "wrdata op.data [join $vectors]" .endc .end] \n]\n
+    set results [gelda::batch::run $kit $runs [dict create op $deck] 1]
+    set record [lindex [gelda::batch::columns [dict get $results op data] [expr {1 + [llength $vectors]}]] 0]
+    lassign [lrange $record 1 4] id gm gds cgg
+    set cdd 0.0
+    foreach part [lrange $record 5 end] {
+        set cdd [expr {$cdd + $part}]
+    }
+    set id [expr {abs($id)}]
+    return [dict create id_w [expr {$id / $width}] gm_id [expr {$gm / $id}] \
+        gds_id [expr {$gds / $id}] cgg_w [expr {$cgg / $width}] cdd_w [expr {$cdd / $width}]]
+}

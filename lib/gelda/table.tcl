@@ -18,7 +18,9 @@ proc gelda::table::write {path command notes columns rows} {
         }
         set cells {}
         foreach value $row {
-            if {[string is double -strict $value]} {
+            if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
+                error "cell '$value' is neither a number nor a name"
+            } elseif {[string is double -strict $value]} {
                 lappend cells [format %.5g $value]
             } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $value]} {
                 lappend cells $value
@@ -65,7 +67,7 @@ proc gelda::table::read {path} {
             error "$path: row of [llength $row] cells for [llength $columns] columns: '$line'"
         }
         foreach cell $row {
-            if {$cell eq "" || [string match "*\"*" $cell]} {
+            if {$cell eq "" || [regexp -nocase {["\s]|^[-+]?(nan|inf)} $cell]} {
                 error "$path: garbled row '$line'"
             }
         }
