@@ -43,8 +43,33 @@ set switches {
 }
 
 # PASSIVES
-set resistor {model rppd terminals 3}
-set capacitor {model cap_cmim terminals 2}
+# Strip and plate sizes in metres. rppd has no head element of its own, so the heads are half
+# the zero-length intercept. ngspice applies the card's coefficients here, and the sizing takes
+# the simulated ones. tnom and tc2rc are absent from the card and take the defaults of the
+# kit's r3_cmc.va.
+set resistor {
+    model rppd terminals 3
+    widths {0.5e-6 1e-6 2e-6 4e-6}
+    lengths {1e-6 2e-6 4e-6 8e-6 16e-6 32e-6 64e-6}
+    head {}
+    card {
+        file ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib
+        subckt rppd
+        body {model res_rppd tc1 tc1 tc2 tc2 tnom tnom}
+        head {model res_rppd tc1 tc1rc tc2 tc2rc tnom tnom}
+        defaults {tnom 27 tc2rc 0}
+    }
+    coefficients sim
+    mismatch {{0.5e-6 4e-6} {1e-6 8e-6} {2e-6 16e-6} {4e-6 32e-6}}
+    pairs 200
+}
+set capacitor {
+    model cap_cmim terminals 2
+    widths {7e-6 14e-6 28e-6 56e-6}
+    lengths {7e-6 14e-6 28e-6 56e-6}
+    mismatch {{7e-6 7e-6} {14e-6 14e-6} {28e-6 28e-6} {56e-6 56e-6}}
+    pairs 200
+}
 
 # The kit's subcircuit works out its own diffusion when none is given.
 proc geometry {width} {

@@ -38,8 +38,32 @@ set switches {
 }
 
 # PASSIVES
-set resistor {model sky130_fd_pr__res_xhigh_po terminals 3}
-set capacitor {model sky130_fd_pr__cap_mim_m3_1 terminals 2}
+# Strip and plate sizes in metres. The head element's resistance splits the zero-length
+# intercept into the two heads and the body's length offset. ngspice drops the body's
+# temperature coefficient of this resistor, so the sizing scales it by the card's.
+set resistor {
+    model sky130_fd_pr__res_xhigh_po terminals 3
+    widths {0.35e-6 0.69e-6 1.41e-6 2.85e-6}
+    lengths {0.5e-6 1e-6 2e-6 4e-6 8e-6 16e-6 32e-6}
+    head r.%s.rend1
+    card {
+        file sky130A/libs.tech/combined/continuous/models_resistors.spice
+        subckt sky130_fd_pr__res_xhigh_po
+        body {model resbody tc1 tc1 tc2 tc2 tnom tnom}
+        head {model reshead tc1 tc1 tc2 tc2 tnom tnom}
+        defaults {}
+    }
+    coefficients card
+    mismatch {{0.35e-6 4e-6} {0.69e-6 8e-6} {1.41e-6 16e-6} {2.85e-6 32e-6}}
+    pairs 200
+}
+set capacitor {
+    model sky130_fd_pr__cap_mim_m3_1 terminals 2
+    widths {4e-6 8e-6 16e-6 32e-6}
+    lengths {4e-6 8e-6 16e-6 32e-6}
+    mismatch {{4e-6 4e-6} {8e-6 8e-6} {16e-6 16e-6} {32e-6 32e-6}}
+    pairs 200
+}
 
 # Diffusion of a single finger as the kit's xschem symbols draw it, in um.
 proc geometry {width} {
