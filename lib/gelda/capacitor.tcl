@@ -35,7 +35,7 @@ proc gelda::capacitor::values {data count} {
     }
     set record [lindex $records 0]
     if {abs([lindex $record 0] - $frequency) > 1e-6 * $frequency} {
-        error "AC run is at [lindex $record 0] Hz, expected $frequency"
+        error [format "AC run is at %g Hz, expected %g Hz" [lindex $record 0] $frequency]
     }
     set result {}
     foreach {real imaginary} [lrange $record 1 end] {

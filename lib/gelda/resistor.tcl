@@ -30,7 +30,7 @@ proc gelda::resistor::least_squares {design values} {
             }
         }
         for {set j 0} {$j < $count} {incr j} {
-            set scale($j) [expr {max($scale($j), abs([lindex $row $j]))}]
+            set scale($j) [expr {max($scale($j), abs(double([lindex $row $j])))}]
         }
     }
     for {set j 0} {$j < $count} {incr j} {
