@@ -466,7 +466,7 @@ proc gelda::resistor::characterise {kit command out runs workers} {
         "heads are half the zero-length intercept and dl_m is 0"}]
     gelda::table::write [file join $out resistor.csv] $command [list \
         "$model at the passive corners [join [dict get $kit passive_corners] {, }] with the transistor models of [dict get $kit mismatch_corner], sub terminal and one end at 0, $bias V across each strip" \
-        "DC runs of [llength [dict get $facts widths]] widths by [llength $lengths] lengths at [format %g $reference] C and at [join [lmap t $span {format %g $t}] {, }] C; at each width and temperature a line in length, largest misfit $::gelda::resistor::residual_limit" \
+        "DC runs of [llength [dict get $facts widths]] widths by [llength $lengths] lengths at [format %g $reference] C and at [join [lmap t $span {format %g $t}] {, }] C; at each width and temperature a line in length, every strip within a relative misfit of $::gelda::resistor::residual_limit" \
         "$split; head_ohm is one end at the row's width, sheet_ohm_sq is ohm per square of drawn width" \
         "values are at [format %g $reference] C; sheet_fit_ohm_sq and dw_fit_m fit W / (R per length) = (W - dW) / Rsh over all widths" \
         "card coefficients are read from the .model lines of [dict get $facts card subckt] in [dict get $facts card file] and evaluated by ngspice at the corner" \
