@@ -24,3 +24,27 @@ foreach {name width length} {sky130 10e-6 20e-6 sg13g2 10e-6 40e-6} {
         }
     }
 }
+
+# MATCHING OFF THE FIT
+# A separate 200-pair Monte Carlo, seed 11, at a plate size the fit did not run, within 15 % for
+# the same reason as the resistor's.
+foreach {name width length} {sky130 6e-6 12e-6 sg13g2 10e-6 20e-6} {
+    case characterise-capacitor-$name-matching-off-fit [list apply {{name width length} {
+        set kit [gelda::kit::load $name]
+        set pairs 200
+        set label [gelda::capacitor::pair_name $width $length]
+        set models "[gelda::kit::corner_models $kit [dict get $kit mismatch_corner] 1]\n.option seed=11"
+        set deck [gelda::capacitor::deck $kit [lrepeat [expr {2 * $pairs}] [list $width $length]] \
+            $models "pairs of W $width L $length, seed 11" $label]
+        set results [gelda::batch::run $kit build/tests/characterise-capacitor-matching-$name \
+            [dict create $label $deck] 1]
+        set values [gelda::capacitor::values [dict get $results $label data] [expr {2 * $pairs}]]
+        set measured [gelda::stats::sigma [gelda::resistor::differences $values]]
+        set table [gelda::table::read tables/$name/capacitor.csv]
+        set coefficient [lindex [dict get $table rows] 0 [gelda::table::column $table a_c_m]]
+        set predicted [expr {$coefficient / sqrt($width * $length)}]
+        puts [format "      W %g um L %g um: sigma(dC/C) %.4f %% by 200 pairs, %.4f %% from A_C" \
+            [expr {$width * 1e6}] [expr {$length * 1e6}] [expr {100 * $measured}] [expr {100 * $predicted}]]
+        check {abs($measured / $predicted - 1) <= 0.15} "200 pairs give $measured, A_C gives $predicted"
+    }} $name $width $length]
+}

@@ -112,3 +112,27 @@ case characterise-resistor-sg13g2-scaling {
         }
     }
 }
+
+# MATCHING OFF THE FIT
+# A separate 200-pair Monte Carlo, seed 11, at a strip size the fit did not run. The sigma of a
+# 200-pair estimate has a relative standard error of 5 %, and the fit's coefficient about 2.5 %,
+# so 15 % is more than two and a half of their combined errors.
+foreach {name width length} {sky130 1e-6 3e-6 sg13g2 1.5e-6 6e-6} {
+    case characterise-resistor-$name-matching-off-fit [list apply {{name width length} {
+        set kit [gelda::kit::load $name]
+        set pairs 200
+        set deck [gelda::resistor::pair_deck $kit $width $length $pairs 11]
+        set label [gelda::resistor::pair_name $width $length]
+        set results [gelda::batch::run $kit build/tests/characterise-resistor-matching-$name \
+            [dict create $label $deck] 1]
+        set record [lindex [gelda::batch::columns [dict get $results $label data] [expr {1 + 2 * $pairs}]] 0]
+        set values [lmap current [lrange $record 1 end] {expr {$::gelda::resistor::bias / abs($current)}}]
+        set measured [gelda::stats::sigma [gelda::resistor::differences $values]]
+        set table [gelda::table::read tables/$name/resistor.csv]
+        set coefficient [lindex [dict get $table rows] 0 [gelda::table::column $table a_r_m]]
+        set predicted [expr {$coefficient / sqrt($width * $length)}]
+        puts [format "      W %g um L %g um: sigma(dR/R) %.3f %% by 200 pairs, %.3f %% from A_R" \
+            [expr {$width * 1e6}] [expr {$length * 1e6}] [expr {100 * $measured}] [expr {100 * $predicted}]]
+        check {abs($measured / $predicted - 1) <= 0.15} "200 pairs give $measured, A_R gives $predicted"
+    }} $name $width $length]
+}
