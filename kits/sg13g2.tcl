@@ -37,9 +37,15 @@ set transistors {
         operating {ids gm gds cgg} cdd {cdd cgdol cjd}
     }
 }
+# Switch widths are finger widths from 0.3 um to 10 um. Outside that span the PSP cards give R
+# times W that jumps or turns upward with width (a PMOS of 16 um has 1.8 times the R times W of
+# one of 5 um at ss, -40 C, 0.4 V), so wider gates are drawn as fingers.
 set switches {
     nfet {model sg13_lv_nmos internal n.%s.nsg13_lv_nmos length 0.13e-6}
     pfet {model sg13_lv_pmos internal n.%s.nsg13_lv_pmos length 0.13e-6}
+    widths {0.3e-6 0.4e-6 0.5e-6 0.6e-6 0.75e-6 1e-6 1.25e-6 1.5e-6 2e-6 2.5e-6 3e-6 4e-6 5e-6 6e-6
+        7e-6 8.5e-6 10e-6}
+    edges {}
 }
 
 # PASSIVES

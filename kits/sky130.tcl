@@ -32,9 +32,14 @@ set transistors {
         operating {id gm gds cgg} cdd {cdd cgdo capbd}
     }
 }
+# Switch widths are finger widths. The models are binned in width, and R times W steps by up to
+# 2.4 % where a device crosses into the next bin (ss, 100 C), just above each edge. The grid holds
+# every edge of either device, and the table adds a width 1 % above each.
 set switches {
     nfet {model sky130_fd_pr__nfet_01v8_lvt internal m.%s.msky130_fd_pr__nfet_01v8_lvt length 0.15e-6}
     pfet {model sky130_fd_pr__pfet_01v8_lvt internal m.%s.msky130_fd_pr__pfet_01v8_lvt length 0.35e-6}
+    widths {0.42e-6 0.48e-6 0.55e-6 0.75e-6 1e-6 1.5e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 10e-6 14e-6 20e-6}
+    edges {0.55e-6 1e-6 3e-6 5e-6 7e-6}
 }
 
 # PASSIVES
