@@ -29,11 +29,13 @@ set transistors {
     nfet {
         model sg13_lv_nmos polarity n internal n.%s.nsg13_lv_nmos
         lengths {0.13e-6 0.18e-6 0.25e-6 0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
+        min_width 0.15e-6
         operating {ids gm gds cgg} cdd {cdd cgdol cjd}
     }
     pfet {
         model sg13_lv_pmos polarity p internal n.%s.nsg13_lv_pmos
         lengths {0.13e-6 0.18e-6 0.25e-6 0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
+        min_width 0.15e-6
         operating {ids gm gds cgg} cdd {cdd cgdol cjd}
     }
 }

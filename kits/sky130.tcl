@@ -24,11 +24,13 @@ set transistors {
     nfet {
         model sky130_fd_pr__nfet_01v8 polarity n internal m.%s.msky130_fd_pr__nfet_01v8
         lengths {0.15e-6 0.18e-6 0.25e-6 0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
+        min_width 0.42e-6
         operating {id gm gds cgg} cdd {cdd cgdo capbd}
     }
     pfet {
         model sky130_fd_pr__pfet_01v8 polarity p internal m.%s.msky130_fd_pr__pfet_01v8
         lengths {0.15e-6 0.18e-6 0.25e-6 0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
+        min_width 0.42e-6
         operating {id gm gds cgg} cdd {cdd cgdo capbd}
     }
 }
