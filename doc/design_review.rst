@@ -4,8 +4,9 @@ Design review table
 The plan of the stage went through reviews before and during design. The first, of twelve
 findings (R1 to R12), is kept with the plan as the Gelda design review. The second added four
 cases (S1 to S4). The review of the first SKY130 comparator added R13 to R17, from runs on its
-extracted layout. Each row below names the finding, the fix the project carries and where it is
-checked. Status is one of: built and checked, built, or not built yet (with the pending row).
+extracted layout, and the kit characterisation added R18. Each row below names the finding, the
+fix the project carries and where it is checked. Status is one of: built and checked, built, or
+not built yet (with the pending row).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,9 @@ checked. Status is one of: built and checked, built, or not built yet (with the 
    * - R6
      - res_xhigh_po temperature coefficient missing from the RT window
      - the tool sizes RT with the model card's coefficients; fast corner ff, 1.98 V, 100 C
-     - supply row at ff_hot; not built yet
+     - card and ngspice coefficients side by side in tables/sky130/resistor.csv, the card's
+       scaling against plain resistors carrying its coefficients (tests/characterise-resistor.test,
+       within 1e-5); built and checked. Supply row at ff_hot; not built yet
    * - R7
      - unequal head share makes the taps drift with temperature
      - every segment from strips of at least two squares, heads in equal share
@@ -46,11 +49,14 @@ checked. Status is one of: built and checked, built, or not built yet (with the 
    * - R8
      - SKY130 transmission gates are open for 0.8 V to 1.0 V at ss, -40 C
      - LVT transmission gates with bodies on the rails (2.1 and 4.4 kOhm at 0.8 and 0.9 V, W = 5 um); see S1 for why not body-tied gates
-     - offset rows at every threshold, doc/comparator.md; built in the comparator
+     - offset rows at every threshold, doc/comparator.md; built in the comparator. Switch
+       tables of both kits over 0 to FS at four corners, bodies on the rails and tied, one point
+       against ngspice (doc/characterisation.md); built and checked
    * - R9
      - pelgrom_no_sqrt can pass the agreement test
      - SI units inside the tool, variant targets chosen to expose either reading
-     - pelgrom_no_sqrt fault; not built yet
+     - Pelgrom tables in V m and m (tables/KIT/pelgrom.csv); built. pelgrom_no_sqrt fault; not
+       built yet
    * - R10
      - a 1.6 mV offset target leaves a binding row to the seed
      - size to 1.3 mV until the prediction error is measured
@@ -112,3 +118,9 @@ checked. Status is one of: built and checked, built, or not built yet (with the 
        errors of tens of mV
      - the plates stay driven from one tap through the latch; the plate switch of R13
      - decision_v3 and decision_v4 at every corner with driven plates; built and checked
+   * - R18
+     - an SG13G2 transmission gate with its bodies on the rails nearly opens in mid-range at
+       ss_cold: 20 kOhm at 0.57 V for W = 5 um, against 1.1 kOhm at 0.4 V (gelda characterise
+       sg13g2)
+     - none yet; the SG13G2 mux must be sized against the peak or use tied bodies
+     - switch tables of SG13G2; not built yet (unbuilt:sg13g2:mux)

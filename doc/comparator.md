@@ -51,7 +51,7 @@ So the comparator needs no deep N-well, and no off switch loads a tap through a 
 
 ## Offset sizing
 
-The offset is estimated from Pelgrom terms scaled by each device group's input-referred sensitivity. The sensitivities come from `tclsh doc/studies/sensitivity.tcl`, which adds a gate step to one group at a time and repeats the offset bisection at V4 at tt without mismatch (run of 23 December 2026 on the present schematic). The coefficients are the plan's first probe (Gelda architecture, Comparator, Offset model): A_VT of 4.7 mV um for nfet_01v8 and 9.8 mV um for pfet_01v8.
+The offset is estimated from Pelgrom terms scaled by each device group's input-referred sensitivity. The sensitivities come from `tclsh doc/studies/sensitivity.tcl`, which adds a gate step to one group at a time and repeats the offset bisection at V4 at tt without mismatch (run of 23 December 2026 on the present schematic). The coefficients are the plan's first probe (Gelda architecture, Comparator, Offset model): A_VT of 4.7 mV um for nfet_01v8 and 9.8 mV um for pfet_01v8. The kit tables now give 4.86 and 7.69 mV um at L = 1 um (doc/characterisation.md). The estimate below was not re-run with them, so its PMOS terms are pessimistic.
 
 | group | devices | W x L per side | sigma(dVT) | sensitivity | input-referred |
 |---|---|---|---|---|---|
