@@ -1,60 +1,87 @@
 namespace eval gelda::batch {}
 
+# WORKERS
+# Each slice is a list of NAME FILES, where FILES maps file names to their text and holds
+# NAME.sp. A slice runs on a worker of its own, in a fresh folder, one ngspice run at a time
+# with one thread. Returns NAME -> folder and the list of workers that did not exit with 0.
+proc gelda::batch::launch {folder slices} {
+    file mkdir $folder
+    set channels {}
+    set index 0
+    foreach slice $slices {
+        set dir [file join $folder worker_$index]
+        file delete -force $dir
+        file mkdir $dir
+        set names {}
+        foreach {name files} $slice {
+            if {![dict exists $files $name.sp]} {
+                error "sample $name has no deck $name.sp"
+            }
+            dict for {file text} $files {
+                write [file join $dir $file] $text
+            }
+            lappend names $name
+        }
+        set script "cd [list $dir] && for name in $names; do ngspice -b \$name.sp > \$name.log 2>&1 || exit 1; done"
+        lappend channels [open |[list env OMP_NUM_THREADS=1 sh -c $script] r] $dir $names
+        incr index
+    }
+    set folders [dict create]
+    set failed {}
+    foreach {channel dir names} $channels {
+        if {[catch {close $channel} message]} {
+            lappend failed "$dir: [string trim $message]"
+        }
+        foreach name $names {
+            dict set folders $name $dir
+        }
+    }
+    return [list $folders $failed]
+}
+
 # BATCH RUNS
-# Runs named decks on a number of workers, each in a folder of its own and one ngspice run at a
-# time. A deck may write NAME.data beside its log. Returns NAME -> {log TEXT data TEXT}.
-# Any exit other than 0, a deck whose log is missing or an error line in a log fails the
-# whole batch.
+# Runs named decks on a number of workers. A deck may write NAME.data beside its log. Returns
+# NAME -> {log TEXT data TEXT}. Any exit other than 0, a deck whose log is missing or an error
+# line in a log fails the whole batch.
 proc gelda::batch::run {kit folder jobs workers} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "worker count must be a positive integer, got '$workers'"
     }
-    set names [dict keys $jobs]
-    if {[llength $names] == 0} {
+    if {[dict size $jobs] == 0} {
         error "no decks to run"
     }
-    file mkdir $folder
     set spiceinit [gelda::kit::spiceinit $kit]
-    set channels {}
-    set index 0
-    foreach slice [gelda::prove::slices $names $workers] {
-        set dir [file join $folder worker_$index]
-        file delete -force $dir
-        file mkdir $dir
-        if {$spiceinit ne ""} {
-            write [file join $dir .spiceinit] $spiceinit\n
+    set slices {}
+    foreach names [gelda::prove::slices [dict keys $jobs] $workers] {
+        set slice {}
+        foreach name $names {
+            set files [dict create $name.sp [dict get $jobs $name]]
+            if {$spiceinit ne ""} {
+                dict set files .spiceinit $spiceinit\n
+            }
+            lappend slice $name $files
         }
-        foreach name $slice {
-            write [file join $dir $name.sp] [dict get $jobs $name]
-        }
-        set script "cd [list $dir] && for name in $slice; do ngspice -b \$name.sp > \$name.log 2>&1 || exit 1; done"
-        lappend channels [open |[list env OMP_NUM_THREADS=1 sh -c $script] r] $dir $slice
-        incr index
+        lappend slices $slice
     }
-    set failed {}
+    lassign [launch $folder $slices] folders failed
     set results [dict create]
-    foreach {channel dir slice} $channels {
-        if {[catch {close $channel} message]} {
-            lappend failed "$dir: [string trim $message]"
-        }
-        foreach name $slice {
-            set record [dict create log {} data {}]
-            foreach {key extension} {log log data data} {
-                set path [file join $dir $name.$extension]
-                if {[file exists $path]} {
-                    dict set record $key [slurp $path]
-                } elseif {$key eq "log"} {
-                    lappend failed "$name left no log"
-                }
+    dict for {name dir} $folders {
+        set record [dict create log {} data {}]
+        foreach {key extension} {log log data data} {
+            set path [file join $dir $name.$extension]
+            if {[file exists $path]} {
+                dict set record $key [slurp $path]
+            } elseif {$key eq "log"} {
+                lappend failed "$name left no log"
             }
-            foreach line [split [dict get $record log] \n] {
-                if {[regexp {^\s*Error\M} $line]} {
-                    lappend failed "$name: [string trim $line]"
-                    break
-                }
-            }
-            dict set results $name $record
         }
+        foreach line [split [dict get $record log] \n] {
+            if {[regexp {^\s*Error\M} $line]} {
+                lappend failed "$name: [string trim $line]"
+                break
+            }
+        }
+        dict set results $name $record
     }
     if {[llength $failed]} {
         error "ngspice failed: [join $failed {; }]"

@@ -110,18 +110,13 @@ proc gelda::capacitor::characterise {kit command out runs workers} {
     set results [gelda::batch::run $kit $runs $jobs $workers]
 
     # matching
-    set matching_rows {}
-    set areas {}
-    set sigmas {}
-    foreach size [dict get $facts mismatch] seed $seeds {
+    set samples {}
+    foreach size [dict get $facts mismatch] {
         lassign $size width length
-        set values [values [dict get $results [pair_name $width $length] data] [expr {2 * $pairs}]]
-        set sigma [gelda::stats::sigma [gelda::resistor::differences $values]]
-        lappend areas [expr {$width * $length}]
-        lappend sigmas $sigma
-        lappend matching_rows [list $width $length $pairs $seed $sigma [expr {$sigma * sqrt($width * $length)}]]
+        lappend samples [values [dict get $results [pair_name $width $length] data] [expr {2 * $pairs}]]
     }
-    set coefficient [gelda::resistor::pelgrom $areas $sigmas]
+    lassign [gelda::resistor::matching [dict get $facts mismatch] $seeds $pairs $samples] \
+        matching_rows coefficient
 
     # plates
     set widths [dict get $facts widths]

@@ -45,26 +45,37 @@ proc gelda::gmid::vectors {device instance} {
     return $vectors
 }
 
+# BENCH
+# The head of a deck: the corner's models and temperature, drain and gate sources at the given
+# magnitudes, and one instance of W = width per length on shared nodes with source and bulk at
+# 0. A PMOS is driven with negative voltages. Returns the lines and each instance's vectors.
+proc gelda::gmid::bench {kit name corner_name title drain gate lengths} {
+    variable width
+    set device [device $kit $name]
+    set corner [gelda::kit::corner $kit $corner_name]
+    set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
+    set lines [list "* $title of $name at $corner_name" [gelda::kit::corner_models $kit $corner_name] \
+        ".temp [dict get $corner temp]" "vd d 0 [expr {$sign * $drain}]" "vg g 0 [expr {$sign * $gate}]"]
+    set vectors {}
+    set index 0
+    foreach length $lengths {
+        lappend lines "xl$index d g 0 0 [dict get $device model] [gelda::kit::size $kit $width $length] [gelda::kit::geometry $kit $width]"
+        lappend vectors [vectors $device xl$index]
+        incr index
+    }
+    return [list $lines $vectors]
+}
+
 # SWEEP DECK
 # One instance per length on shared nodes, source and bulk at 0. A PMOS is driven with negative
 # voltages and tabulated by magnitude.
 proc gelda::gmid::deck {kit name corner_name} {
-    variable width
     variable step
     set device [device $kit $name]
-    set corner [gelda::kit::corner $kit $corner_name]
     set grid [grid $kit]
     set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
-    set lines [list "* gm/ID sweep of $name at $corner_name" \
-        [gelda::kit::corner_models $kit $corner_name] \
-        ".temp [dict get $corner temp]" "vd d 0 0" "vg g 0 0"]
-    set saved {}
-    set index 0
-    foreach length [dict get $device lengths] {
-        lappend lines "xl$index d g 0 0 [dict get $device model] [gelda::kit::size $kit $width $length] [gelda::kit::geometry $kit $width]"
-        lappend saved {*}[vectors $device xl$index]
-        incr index
-    }
+    lassign [bench $kit $name $corner_name "gm/ID sweep" 0 0 [dict get $device lengths]] lines vectors
+    set saved [concat {*}$vectors]
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set appendwrite" \
         "save [join $saved]"
     foreach vds [dict get $grid vds] {
@@ -127,21 +138,12 @@ proc gelda::gmid::columns {} {
 # The constant-current threshold: the VGS at which ID reaches square_current * W / L, at VDS
 # equal to the corner's supply, from a 5 mV sweep.
 proc gelda::gmid::threshold_deck {kit name corner_name} {
-    variable width
     set device [device $kit $name]
-    set corner [gelda::kit::corner $kit $corner_name]
     set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
-    set vdd [dict get $corner vdd]
-    set lines [list "* constant-current threshold of $name at $corner_name" \
-        [gelda::kit::corner_models $kit $corner_name] \
-        ".temp [dict get $corner temp]" "vd d 0 [expr {$sign * $vdd}]" "vg g 0 0"]
-    set saved {}
-    set index 0
-    foreach length [dict get $device lengths] {
-        lappend lines "xl$index d g 0 0 [dict get $device model] [gelda::kit::size $kit $width $length] [gelda::kit::geometry $kit $width]"
-        lappend saved [lindex [vectors $device xl$index] 0]
-        incr index
-    }
+    set vdd [dict get [gelda::kit::corner $kit $corner_name] vdd]
+    lassign [bench $kit $name $corner_name "constant-current threshold" $vdd 0 [dict get $device lengths]] \
+        lines vectors
+    set saved [lmap group $vectors {lindex $group 0}]
     lappend lines .control "set num_threads=1" "set wr_singlescale" "save [join $saved]" \
         "dc vg 0 [expr {$sign * $vdd}] [expr {$sign * 0.005}]" \
         "wrdata vt_${name}_$corner_name.data [join $saved]" .endc .end
@@ -220,17 +222,11 @@ proc gelda::gmid::on_grid {lengths length} {
 # width, as a second simulation for the lookup.
 proc gelda::gmid::operating_point {kit name corner_name length vds vgs runs} {
     variable width
-    set device [device $kit $name]
-    set corner [gelda::kit::corner $kit $corner_name]
-    set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
-    set vectors [vectors $device x1]
-    set deck [join [list "* operating point of $name at $corner_name" \
-        [gelda::kit::corner_models $kit $corner_name] ".temp [dict get $corner temp]" \
-        "vd d 0 [expr {$sign * $vds}]" "vg g 0 [expr {$sign * $vgs}]" \
-        "x1 d g 0 0 [dict get $device model] [gelda::kit::size $kit $width $length] [gelda::kit::geometry $kit $width]" \
-        .control "set num_threads=1" "set wr_singlescale" "save [join $vectors]" op \
-        "wrdata op.data [join $vectors]" .endc .end] \n]\n
-    set results [gelda::batch::run $kit $runs [dict create op $deck] 1]
+    lassign [bench $kit $name $corner_name "operating point" $vds $vgs [list $length]] lines vectors
+    set vectors [lindex $vectors 0]
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "save [join $vectors]" op \
+        "wrdata op.data [join $vectors]" .endc .end
+    set results [gelda::batch::run $kit $runs [dict create op [join $lines \n]\n] 1]
     set record [lindex [gelda::batch::columns [dict get $results op data] [expr {1 + [llength $vectors]}]] 0]
     lassign [lrange $record 1 4] id gm gds cgg
     set cdd 0.0

@@ -223,41 +223,12 @@ proc gelda::prove::pairs {logs seeds break} {
 # One run folder a worker; each worker runs its samples one after another, one ngspice at a
 # time. A sample is a name and the files it needs, NAME.sp among them. Returns each name's log.
 proc gelda::prove::run_workers {folder jobs} {
-    file mkdir $folder
-    set channels {}
-    set index 0
-    foreach slice $jobs {
-        set dir [file join $folder worker_$index]
-        file mkdir $dir
-        set names {}
-        foreach {name files} $slice {
-            if {![dict exists $files $name.sp]} {
-                error "sample $name has no deck $name.sp"
-            }
-            dict for {file text} $files {
-                set handle [open [file join $dir $file] w]
-                puts -nonewline $handle $text
-                close $handle
-            }
-            lappend names $name
-        }
-        set script "cd [list $dir] && for name in $names; do ngspice -b \$name.sp > \$name.log 2>&1 || exit 1; done"
-        lappend channels [open |[list sh -c $script] r] $dir $names
-        incr index
-    }
-    set failed {}
+    lassign [gelda::batch::launch $folder $jobs] folders failed
     set logs [dict create]
-    foreach {channel dir names} $channels {
-        if {[catch {close $channel} message]} {
-            lappend failed "$dir: [string trim $message]"
-        }
-        foreach name $names {
-            set log [file join $dir $name.log]
-            if {[file exists $log]} {
-                set handle [open $log r]
-                dict set logs $name [read $handle]
-                close $handle
-            }
+    dict for {name dir} $folders {
+        set log [file join $dir $name.log]
+        if {[file exists $log]} {
+            dict set logs $name [gelda::batch::slurp $log]
         }
     }
     if {[llength $failed]} {

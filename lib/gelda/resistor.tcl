@@ -403,6 +403,23 @@ proc gelda::resistor::differences {values} {
     return $result
 }
 
+# MATCHING
+# The relative sigma of each size's pairs and the Pelgrom coefficient over the sizes. samples
+# holds one list of values a size, taken in pairs. Returns the table rows and the coefficient.
+proc gelda::resistor::matching {sizes seeds pairs samples} {
+    set rows {}
+    set areas {}
+    set sigmas {}
+    foreach size $sizes seed $seeds values $samples {
+        lassign $size width length
+        set sigma [gelda::stats::sigma [differences $values]]
+        lappend areas [expr {$width * $length}]
+        lappend sigmas $sigma
+        lappend rows [list $width $length $pairs $seed $sigma [expr {$sigma * sqrt($width * $length)}]]
+    }
+    return [list $rows [pelgrom $areas $sigmas]]
+}
+
 # RESISTOR PART
 proc gelda::resistor::columns {} {
     return {corner w_m sheet_ohm_sq dl_m head_ohm body_tnom_c body_tc1_card body_tc2_card
@@ -434,20 +451,14 @@ proc gelda::resistor::characterise {kit command out runs workers} {
 
     # matching
     set pairs [dict get $facts pairs]
-    set matching_rows {}
-    set areas {}
-    set sigmas {}
-    foreach size [dict get $facts mismatch] seed $seeds {
+    set samples {}
+    foreach size [dict get $facts mismatch] {
         lassign $size width length
         set record [lindex [gelda::batch::columns \
             [dict get $results [pair_name $width $length] data] [expr {1 + 2 * $pairs}]] 0]
-        set values [lmap current [lrange $record 1 end] {expr {abs($current) > 0 ? $bias / abs($current) : 0}}]
-        set sigma [gelda::stats::sigma [differences $values]]
-        lappend areas [expr {$width * $length}]
-        lappend sigmas $sigma
-        lappend matching_rows [list $width $length $pairs $seed $sigma [expr {$sigma * sqrt($width * $length)}]]
+        lappend samples [lmap current [lrange $record 1 end] {expr {abs($current) > 0 ? $bias / abs($current) : 0}}]
     }
-    set coefficient [pelgrom $areas $sigmas]
+    lassign [matching [dict get $facts mismatch] $seeds $pairs $samples] matching_rows coefficient
 
     # strips
     set temperatures [temperatures $kit]
