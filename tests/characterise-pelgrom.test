@@ -8,11 +8,14 @@ proc pelgrom_fresh {name device length width} {
     set results [gelda::batch::run $kit [file join build $name test pelgrom] $jobs 2]
     set top [dict get [gelda::kit::corner $kit [dict get $kit mismatch_corner]] vdd]
     set dvt {}
+    set dbeta {}
     foreach job [dict keys $jobs] {
-        lassign [gelda::pelgrom::differences [gelda::pelgrom::extract [dict get $results $job data] 100 $top]] part
-        lappend dvt {*}$part
+        lassign [gelda::pelgrom::differences [gelda::pelgrom::extract [dict get $results $job data] 100 $top]] \
+            thresholds factors
+        lappend dvt {*}$thresholds
+        lappend dbeta {*}$factors
     }
-    return $dvt
+    return [list $dvt $dbeta]
 }
 
 # Each device's A_VT at L = 1 um, read from tables/KIT/pelgrom.csv as gelda characterise KIT
@@ -27,13 +30,30 @@ foreach name {sky130 sg13g2} {
     foreach device {nfet pfet} {
         case characterise-pelgrom-fresh-$name-$device {
             set coefficient [dict get [gelda::pelgrom::coefficients [file join tables $name pelgrom.csv] $device 1e-6] a_vt]
-            set dvt [pelgrom_fresh $name $device 1e-6 6e-6]
+            lassign [pelgrom_fresh $name $device 1e-6 6e-6] dvt dbeta
+            set fresh($name,$device) $dbeta
             check {[llength $dvt] == 200} "[llength $dvt] pairs, expected 200"
             set measured [gelda::stats::sigma $dvt]
             set predicted [expr {$coefficient / sqrt(6e-6 * 1e-6)}]
             set ratio [expr {$measured / $predicted}]
             puts [format "      %s %s W 6 um L 1 um: sigma(dVT) %.4f mV measured, %.4f mV from A_VT %.3f mV um, ratio %.3f" \
                 $name $device [expr {1e3 * $measured}] [expr {1e3 * $predicted}] [expr {1e9 * $coefficient}] $ratio]
+            check {abs($ratio - 1) <= 0.15} "measured over predicted is [format %.3f $ratio]"
+        }
+    }
+}
+
+# A_beta at the same point, from the same 200 pairs and within the same 15 %.
+foreach name {sky130 sg13g2} {
+    foreach device {nfet pfet} {
+        case characterise-pelgrom-fresh-beta-$name-$device {
+            check {[info exists fresh($name,$device)]} "the fresh Monte Carlo of $name $device did not run"
+            set coefficient [dict get [gelda::pelgrom::coefficients [file join tables $name pelgrom.csv] $device 1e-6] a_beta]
+            set measured [gelda::stats::sigma $fresh($name,$device)]
+            set predicted [expr {$coefficient / sqrt(6e-6 * 1e-6)}]
+            set ratio [expr {$measured / $predicted}]
+            puts [format "      %s %s W 6 um L 1 um: sigma(dbeta/beta) %.4f %% measured, %.4f %% from A_beta, ratio %.3f" \
+                $name $device [expr {100 * $measured}] [expr {100 * $predicted}] $ratio]
             check {abs($ratio - 1) <= 0.15} "measured over predicted is [format %.3f $ratio]"
         }
     }

@@ -48,7 +48,7 @@ Each device and length gets 80 matched pairs at each of four widths (2, 4, 8 and
 | sg13_lv_nmos | 7.37 mV um | 5.93 mV um | 5.89 mV um | 1.03 % um |
 | sg13_lv_pmos | 3.43 mV um | 3.05 mV um | 3.17 mV um | 0.94 % um |
 
-A separate Monte Carlo of 200 pairs at W = 6 um and L = 1 um, an area the fit did not run, gives sigma(dVT) at 0.95 (nfet_01v8), 0.98 (pfet_01v8), 0.98 (sg13_lv_nmos) and 1.08 (sg13_lv_pmos) times A_VT / sqrt(W L). The test's limit is 15 %, about 2.3 times the combined standard error of the fit (316 degrees of freedom, 4 %) and of a 200-pair sigma (5 %).
+A separate Monte Carlo of 200 pairs at W = 6 um and L = 1 um, an area the fit did not run, gives sigma(dVT) at 0.95 (nfet_01v8), 0.98 (pfet_01v8), 0.98 (sg13_lv_nmos) and 1.08 (sg13_lv_pmos) times A_VT / sqrt(W L). The same pairs give sigma(dbeta/beta) at 0.87, 1.04, 0.95 and 0.89 times A_beta / sqrt(W L). The test's limit is 15 % for both, about 2.3 times the combined standard error of the fit (316 degrees of freedom, 4 %) and of a 200-pair sigma (5 %).
 
 - The plan's first probe (100 samples, W = 2 um, L = 1 um) gave 9.8 mV um for pfet_01v8. The table gives 7.69 mV um, which agrees with the 200-pair check and with the kit's own parameter (5.86 mV um per device, 8.28 mV um for a pair). The other three devices agree with the probe within 4 %.
 - SKY130's models carry no beta mismatch of their own. Its A_beta comes only from the threshold shift acting through mobility degradation, and its spread reaches 1.9 at short lengths.
