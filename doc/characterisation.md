@@ -119,16 +119,7 @@ tests/characterise-switch.test compares the lookup with a direct run at ss_cold,
 
 ## Run time
 
-| kit | part | wall, 8 workers |
-|---|---|---|
-| SKY130 | gm/ID and thresholds | 3.9 s |
-| SKY130 | Pelgrom | 26.3 s |
-| SKY130 | resistors, switches, capacitors | 2.6 s |
-| SG13G2 | gm/ID and thresholds | 1.5 s |
-| SG13G2 | Pelgrom | 15.7 s |
-| SG13G2 | resistors, switches, capacitors | 1.2 s |
-
-`gelda characterise sky130` took 127 s of user time and `gelda characterise sg13g2` 70 s, on this machine's eight cores at commit 5f21a6f. Nearly all of the Pelgrom time is ngspice parsing about 7 ms for each instance. doc/ci-budget.md gives the two-core figures.
+Held to two cores with two workers (doc/ci-budget.md, Kit characterisation), `gelda characterise sky130` took 131 s of user time and 78 s of wall time, and `gelda characterise sg13g2` 65 s and 39 s. The Pelgrom part takes about 87 % of the wall time on both kits, nearly all of it in ngspice parsing about 7 ms for each instance. gm/ID and thresholds take 7 s and 3 s, and resistors, switches and capacitors together 3.5 s and 2.5 s.
 
 ## Not characterised
 

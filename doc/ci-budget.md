@@ -1,22 +1,36 @@
 # CI budget
 
-CI has 100 CPU minutes for the finished project, so that a machine of two cores finishes within 60 minutes (Gelda design review, R11). `make test` runs the comparator's benches, its planted fault, `gelda prove` and our own tests.
+CI has 100 CPU minutes for the finished project, so that a machine of two cores finishes within 60 minutes (Gelda design review, R11). `make test` runs the kit characterisation of both kits, the comparator's benches, its planted fault, `gelda prove` and our own tests.
 
 ## Measured
 
-One `make test` from an empty build/ at commit c9546c8 on 23 December 2026, held to two cores with `taskset -c 0,1` and timed with `/usr/bin/time -v`, took 1,315 s of user and 15 s of system time (22.2 CPU minutes) and 11 min 16 s of wall time. Its exit status was 0. The wall seconds of each sign-off check come from the same run's report.
+One `make test` from an empty build/ in a clean clone at commit a2f6592 on 23 December 2026, with an empty HOME, held to two cores with `taskset -c 0,1` and timed with `/usr/bin/time -v`, took 1,659 s of user and 26 s of system time (28.1 CPU minutes) and 14 min 43 s of wall time. Its exit status was 0. The wall seconds of each sign-off check come from the same run's report.
 
 | step | command | wall, 2 cores |
 |---|---|---|
 | netlist and layout | `make build` | about 1 s |
-| own tests | `tclsh tests/run.tcl unit` | about 3 s |
+| own tests | `tclsh tests/run.tcl unit` | about 10 s |
+| kit tables, SKY130 | `gelda characterise sky130 -out build/sky130/tables` (8 workers) | 63 s |
+| kit tables, SG13G2 | `gelda characterise sg13g2 -out build/sg13g2/tables` (8 workers) | 34 s |
+| characterisation tests | `tclsh tests/run.tcl characterise` | about 23 s |
 | paired Monte Carlo | `gelda prove sky130` (40 seeds, staircase and offset bench each) | about 210 s |
-| sign-off, drc, lvs, pex | `signoff run signoff/stage1_sky130.toml` | 7 s |
-| sign-off, spec | offset at tt and ss_cold (40 samples each) and without mismatch at 4 corners, decision at 4 corners | 311 s |
-| sign-off, faults | quarter_pair: patched build and 40 samples at tt | 127 s |
-| extraction and own tests again | `signoff extract`, `tclsh tests/run.tcl unit agreement layout` | about 5 s |
+| sign-off, drc, lvs, pex | `signoff run signoff/stage1_sky130.toml` | 9 s |
+| sign-off, spec | offset at tt and ss_cold (40 samples each) and without mismatch at 4 corners, decision at 4 corners | 376 s |
+| sign-off, faults | quarter_pair: patched build and 40 samples at tt | 156 s |
+| extraction and own tests again | `signoff extract`, `tclsh tests/run.tcl unit agreement layout` | about 15 s |
 
-The same `make test` on all eight cores of this machine took 1,813 s of user time (4 min 22 s wall). The difference is hyperthreads sharing cores, not more work, so the budget is taken from the two-core run. `gelda prove sky130` alone on eight cores took 411 s of user time.
+The earlier run at commit c9546c8, before the kit tables, took 22.2 CPU minutes and 11 min 16 s on two cores. The same `make test` on all eight cores of this machine took 1,813 s of user time (4 min 22 s wall) at that commit. The difference is hyperthreads sharing cores, not more work, so the budget is taken from the two-core run.
+
+## Kit characterisation
+
+Each kit's `gelda characterise`, held to two cores with two workers after the run above, took:
+
+| kit | user | system | wall | Pelgrom part, wall |
+|---|---|---|---|---|
+| SKY130 | 131 s | 8 s | 78 s | 67 s |
+| SG13G2 | 65 s | 1 s | 39 s | 34 s |
+
+`tclsh tests/run.tcl characterise` took 28 s of user time, most of it in the fresh 200-pair Monte Carlo runs. With eight workers on two cores the two kits took 63 s and 34 s of wall time in `make test`, because more workers leave less idle time at the end. Nearly all of the Pelgrom time is ngspice parsing about 7 ms for each instance.
 
 ## Offset bench
 
@@ -30,4 +44,4 @@ The comparator is signed off with capacitance only. With `parasitics = "rc"` on 
 
 ## Left for the rest of the project
 
-About 78 CPU minutes remain for the SKY130 stage, both kits' other blocks and benches, the SG13G2 comparator and the tool.
+About 72 CPU minutes remain for the SKY130 stage, both kits' other blocks and benches, the SG13G2 comparator and the rest of the tool.
