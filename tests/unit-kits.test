@@ -81,6 +81,15 @@ case unit-characterise-unknown-part {
     check {![file exists build/tests/parts]} "an unknown part wrote a folder"
 }
 
+case unit-characterise-unknown-option {
+    fails {gelda::characterise::run sky130 -wokers 2 -out build/tests/option} "unknown option '-wokers'*"
+    check {![file exists build/tests/option]} "an unknown option wrote a folder"
+}
+
+case unit-characterise-odd-options {
+    fails {gelda::characterise::run sky130 -workers} "*pairs*"
+}
+
 case unit-characterise-workers {
     fails {gelda::characterise::run sky130 -workers 0 -out build/tests/workers} "*positive integer*"
 }

@@ -9,6 +9,14 @@ namespace eval gelda::characterise {
 proc gelda::characterise::run {name args} {
     variable parts
     set kit [gelda::kit::load $name]
+    if {[llength $args] % 2} {
+        error "options must come in pairs, got '$args'"
+    }
+    foreach key [dict keys $args] {
+        if {$key ni {-workers -out -runs -parts}} {
+            error "unknown option '$key' (known: -workers, -out, -runs, -parts)"
+        }
+    }
     set options [dict merge [list -workers 2 -out [file join tables $name] \
         -runs [file join build $name characterise] -parts $parts] $args]
     set workers [dict get $options -workers]
@@ -35,7 +43,7 @@ proc gelda::characterise::run {name args} {
         }
         lappend times $part [expr {([clock milliseconds] - $start) / 1000.0}]
     }
-    if {[llength [dict get $options -parts]] == [llength $parts]} {
+    if {[lsort -unique [dict get $options -parts]] eq [lsort $parts]} {
         file delete -force $out
         file rename $staging $out
     } else {
