@@ -5,6 +5,13 @@ namespace eval gelda::batch {}
 # NAME.sp. A slice runs on a worker of its own, in a fresh folder, one ngspice run at a time
 # with one thread. Returns NAME -> folder and the list of workers that did not exit with 0.
 proc gelda::batch::launch {folder slices} {
+    foreach slice $slices {
+        foreach {name files} $slice {
+            if {![dict exists $files $name.sp]} {
+                error "sample $name has no deck $name.sp"
+            }
+        }
+    }
     file mkdir $folder
     set channels {}
     set index 0
@@ -14,9 +21,6 @@ proc gelda::batch::launch {folder slices} {
         file mkdir $dir
         set names {}
         foreach {name files} $slice {
-            if {![dict exists $files $name.sp]} {
-                error "sample $name has no deck $name.sp"
-            }
             dict for {file text} $files {
                 write [file join $dir $file] $text
             }
