@@ -32,7 +32,7 @@ foreach {name width length} {sky130 6e-6 12e-6 sg13g2 10e-6 20e-6} {
     case characterise-capacitor-$name-matching-off-fit [list apply {{name width length} {
         set kit [gelda::kit::load $name]
         set pairs 200
-        set label [gelda::capacitor::pair_name $width $length]
+        set label [gelda::resistor::pair_name $width $length]
         set models "[gelda::kit::corner_models $kit [dict get $kit mismatch_corner] 1]\n.option seed=11"
         set deck [gelda::capacitor::deck $kit [lrepeat [expr {2 * $pairs}] [list $width $length]] \
             $models "pairs of W $width L $length, seed 11" $label]

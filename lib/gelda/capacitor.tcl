@@ -71,10 +71,6 @@ proc gelda::capacitor::fit {sizes values} {
     return [concat $coefficients [list $worst]]
 }
 
-proc gelda::capacitor::pair_name {width length} {
-    return [format "pairs_%g_%g" [expr {round($width * 1e9)}] [expr {round($length * 1e9)}]]
-}
-
 # CAPACITOR PART
 proc gelda::capacitor::columns {} {
     return {corner ca_f_per_m2 cp_f_per_m c0_f w_min_m w_max_m l_min_m l_max_m a_c_m}
@@ -102,8 +98,8 @@ proc gelda::capacitor::characterise {kit command out runs workers} {
     foreach size [dict get $facts mismatch] {
         lassign $size width length
         set models "[gelda::kit::corner_models $kit [dict get $kit mismatch_corner] 1]\n.option seed=$seed"
-        dict set jobs [pair_name $width $length] [deck $kit [lrepeat [expr {2 * $pairs}] $size] $models \
-            "$model pairs of W $width L $length, seed $seed" [pair_name $width $length]]
+        dict set jobs [gelda::resistor::pair_name $width $length] [deck $kit [lrepeat [expr {2 * $pairs}] $size] $models \
+            "$model pairs of W $width L $length, seed $seed" [gelda::resistor::pair_name $width $length]]
         lappend seeds $seed
         incr seed
     }
@@ -113,7 +109,7 @@ proc gelda::capacitor::characterise {kit command out runs workers} {
     set samples {}
     foreach size [dict get $facts mismatch] {
         lassign $size width length
-        lappend samples [values [dict get $results [pair_name $width $length] data] [expr {2 * $pairs}]]
+        lappend samples [values [dict get $results [gelda::resistor::pair_name $width $length] data] [expr {2 * $pairs}]]
     }
     lassign [gelda::resistor::matching [dict get $facts mismatch] $seeds $pairs $samples] \
         matching_rows coefficient

@@ -163,9 +163,7 @@ proc gelda::resistor::card_models {path subckt} {
     if {![file exists $path]} {
         error "model file $path not found"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [gelda::batch::slurp $path]
     set statements {}
     foreach line [split $text \n] {
         set line [string trim [lindex [split $line \;] 0]]
