@@ -72,6 +72,32 @@ set capacitor {
     pairs 200
 }
 
+# COMPARATOR
+# The parts of gelda_comp that the sizing keeps as drawn, W and L in metres, and the wiring of
+# the nets that the offset and decision models load, taken from the extracted layout of the
+# first cell (doc/comparator.md, Layout). The reset switches are LVT devices, whose mismatch is
+# taken as that of the plain devices of the same length.
+set comparator {
+    cell gelda_comp
+    units 4
+    vcm 0.55
+    pair nfet
+    tail {device nfet width 1e-6 length 0.5e-6}
+    latch_nmos {device nfet width 4e-6 length 0.5e-6}
+    latch_pmos {device pfet width 3e-6 length 0.35e-6}
+    precharge {device pfet width 1e-6 length 0.15e-6}
+    reset {nfet {width 4e-6 length 0.15e-6} pfet {width 4e-6 length 0.35e-6}}
+    inverter {nfet {width 0.5e-6 length 0.15e-6} pfet {width 1e-6 length 0.15e-6}}
+    wiring {gate 44.4e-15 drain 20.1e-15 output 8.6e-15}
+    stages 3
+    search {
+        lengths {0.5e-6 0.75e-6 1e-6 2e-6}
+        fingers {1 2 3 4}
+        finger_width {1e-6 4e-6}
+        sides {4e-6 4.5e-6 5e-6 5.5e-6 6e-6 6.5e-6 7e-6 7.5e-6 8e-6}
+    }
+}
+
 # Diffusion of a single finger as the kit's xschem symbols draw it, in um.
 proc geometry {width} {
     set w [expr {$width / 1e-6}]

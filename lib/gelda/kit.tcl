@@ -44,12 +44,22 @@ proc gelda::kit::load {name} {
         }
         dict set kit $key [$interp eval [list set $key]]
     }
+    if {[$interp eval {info exists comparator}]} {
+        dict set kit comparator [$interp eval {set comparator}]
+    }
     set library [file join [root] [dict get $kit library]]
     if {![file isdirectory $library]} {
         error "kit $name: model library $library not found (PDK_ROOT is [root])"
     }
     dict set loaded $name $kit
     return $kit
+}
+
+proc gelda::kit::comparator {kit} {
+    if {![dict exists $kit comparator]} {
+        error "kit [dict get $kit name] has no comparator facts"
+    }
+    return [dict get $kit comparator]
 }
 
 proc gelda::kit::corner {kit name} {
