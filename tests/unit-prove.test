@@ -95,7 +95,8 @@ case unit-prove-bench-deck {
     set lines [split [gelda::prove::bench_deck benches/sky130/offset.spice ".lib x tt" /a/net.spice 9 1.8] \n]
     check {[lrange $lines 0 4] eq {{* comparator offset by bisection at each break voltage} {.lib x tt} {.option seed=9} {.param vdd=1.8} {.include /a/net.spice}}} \
         "deck begins [lrange $lines 0 4]"
-    check {[lindex $lines 5] eq "vdd vdd 0 {vdd}"} "the bench's own lines do not follow the netlist"
+    set own [lrange [split [gelda::batch::slurp benches/sky130/offset.spice] \n] 1 end]
+    check {[lrange $lines 5 end] eq $own} "the bench's own lines do not follow the netlist"
 }
 
 case unit-prove-bench-missing {
