@@ -5,12 +5,24 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
+SIZES := design/$(KIT)/sizes.json
+TEMPLATES := $(wildcard lib/gelda/templates/$(KIT)/*)
 
-.PHONY: all build signoff test unit prove extract tables clean
+.PHONY: all build signoff test unit prove extract tables size agreement variant clean
 
 all: build signoff
 
 build: $(NETLISTS) $(LAYOUTS)
+
+# SIZES AND WRITTEN VIEWS
+# gelda size rewrites the committed sizes; gelda write turns them into the schematic, symbol and
+# decks, which are committed too.
+size:
+	./gelda size $(KIT)
+
+design/$(KIT)/gelda_comp.sch design/$(KIT)/gelda_comp.sym benches/$(KIT)/offset.spice \
+benches/$(KIT)/agreement_offset.spice benches/$(KIT)/decision.spice &: $(SIZES) $(TEMPLATES) lib/gelda/write.tcl
+	./gelda write $(KIT)
 
 # NETLISTS
 # xschem reads HOME/.xschem, and concurrent runs need the in-memory undo store.
@@ -22,10 +34,34 @@ build/$(KIT)/netlist/%.spice: design/$(KIT)/%.sch design/$(KIT)/%.sym
 	grep -q '^.subckt $* ' $@
 
 # LAYOUTS
-build/$(KIT)/gds/%.gds: layout/$(KIT)/%.tcl
+build/$(KIT)/gds/%.gds: layout/$(KIT)/%.tcl layout/$(KIT)/floorplan.tcl $(SIZES)
 	mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$(KIT)/gds/$*.magic.log 2>&1 < /dev/null
+	GELDA_SIZES=$(SIZES) GELDA_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  > build/$(KIT)/gds/$*.magic.log 2>&1 < /dev/null
 	test -s $@
+
+# AGREEMENT STUDY
+# Five variants sized for their own offset targets, each drawn, extracted and run through
+# 40 samples by signoff, then compared with the tool's predictions.
+agreement:
+	./gelda variants $(KIT)
+	for variant in $$(cat build/$(KIT)/variants/names); do \
+	  $(MAKE) --no-print-directory variant VARIANT=$$variant || exit 1; \
+	done
+	./gelda agree $(KIT) -out build/$(KIT)/agreement
+
+variant:
+	mkdir -p $(HOME)/.xschem build/$(KIT)/variants/$(VARIANT)/netlist build/$(KIT)/variants/$(VARIANT)/gds
+	cd build/$(KIT)/variants/$(VARIANT) && xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	  --tcl 'set lvs_netlist 1; set undo_type memory; set bespice_listen_port {}' \
+	  -o netlist -N gelda_comp.spice gelda_comp.sch > netlist/xschem.log 2>&1
+	grep -q '^.subckt gelda_comp ' build/$(KIT)/variants/$(VARIANT)/netlist/gelda_comp.spice
+	GELDA_SIZES=build/$(KIT)/variants/$(VARIANT)/sizes.json \
+	  GELDA_GDS=build/$(KIT)/variants/$(VARIANT)/gds/gelda_comp.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(KIT)/gelda_comp.tcl \
+	  > build/$(KIT)/variants/$(VARIANT)/gds/magic.log 2>&1 < /dev/null
+	test -s build/$(KIT)/variants/$(VARIANT)/gds/gelda_comp.gds
+	signoff run signoff/agreement_$(KIT).toml -D variant=$(VARIANT)
 
 signoff: build
 	signoff run signoff/stage1_$(KIT).toml

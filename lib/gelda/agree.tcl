@@ -1,0 +1,156 @@
+namespace eval gelda::agree {
+    variable tolerance 0.25
+    variable needed 4
+}
+
+# VARIANTS
+# The study's offset targets in V, one variant a line: name and target.
+proc gelda::agree::variants {kitname} {
+    set path [file join design $kitname variants.txt]
+    if {![file exists $path]} {
+        error "no variants file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set variants [dict create]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[llength $line] != 2 || ![regexp {^v[0-9]+$} [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]] || [lindex $line 1] <= 0
+                || [lindex $line 1] > 0.1} {
+            error "garbled line in $path: '$line'"
+        }
+        lassign $line name target
+        if {[dict exists $variants $name]} {
+            error "variant $name stands twice in $path"
+        }
+        dict set variants $name $target
+    }
+    if {[dict size $variants] != 5} {
+        error "$path names [dict size $variants] variants, the study needs five"
+    }
+    return $variants
+}
+
+# Sizes, predictions and views of every variant, each in build/KIT/variants/NAME.
+proc gelda::agree::prepare {kitname} {
+    set names {}
+    dict for {name target} [variants $kitname] {
+        set folder [file join build $kitname variants $name]
+        file delete -force $folder
+        puts "variant $name, offset target [format %.3f [expr {$target * 1e3}]] mV"
+        gelda::size::run $kitname -target $target -out $folder
+        gelda::write::run $kitname -sizes [file join $folder sizes.json] -out $folder
+        lappend names $name
+    }
+    set handle [open [file join build $kitname variants names] w]
+    puts $handle [join $names \n]
+    close $handle
+    return $names
+}
+
+# COMPARISON
+# Each variant's sizes, as measured, are predicted again by the tool as it stands, at the
+# mismatch corner where signoff measured them. A variant agrees when both its offset sigma and
+# its area lie within the tolerance of the measured ones.
+proc gelda::agree::compare {kitname {reports build/signoff}} {
+    variable tolerance
+    set context [gelda::size::context $kitname [file join tables $kitname]]
+    set corner [dict get $context kit mismatch_corner]
+    set records {}
+    dict for {name target} [variants $kitname] {
+        set folder [file join build $kitname variants $name]
+        set sizes [read_sizes [file join $folder sizes.json]]
+        set predicted [gelda::size::predict $context $sizes]
+        set values [file join $reports agreement_$kitname-$name spec values.csv]
+        set sigma [expr {1e-3 * [gelda::prove::signoff_value $values offset_v4 layout]}]
+        set area [gelda::prove::signoff_value $values area layout]
+        set predicted_sigma [dict get $predicted offset_corners $corner sigma]
+        set offset_ratio [expr {$predicted_sigma / $sigma}]
+        set area_ratio [expr {[dict get $predicted area_um2] / $area}]
+        set agrees [expr {abs($offset_ratio - 1) <= $tolerance && abs($area_ratio - 1) <= $tolerance}]
+        lappend records [dict create name $name target $target sizes $sizes \
+            predicted_sigma $predicted_sigma sigma $sigma offset_ratio $offset_ratio \
+            predicted_area [dict get $predicted area_um2] area $area area_ratio $area_ratio agrees $agrees]
+    }
+    return $records
+}
+
+proc gelda::agree::read_sizes {path} {
+    package require json
+    if {![file exists $path]} {
+        error "no sizes $path; run 'make agreement' first"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[catch {json::json2dict $text} sizes]} {
+        error "$path is not JSON: $sizes"
+    }
+    foreach key {{pair finger_width} {pair length} {pair fingers} {pair units} {capacitor side} {capacitor units}} {
+        if {![dict exists $sizes {*}$key]} {
+            error "$path has no [join $key .]"
+        }
+    }
+    return $sizes
+}
+
+# The worst offset prediction error over the variants, either way.
+proc gelda::agree::error_of {records} {
+    set pairs [lmap record $records {
+        list [dict get $record name] [expr {abs([dict get $record offset_ratio] - 1)}]
+    }]
+    return [gelda::size::greatest $pairs]
+}
+
+proc gelda::agree::table {records} {
+    set lines [list "| variant | target, mV | pair a side | plates | predicted sigma, mV | measured sigma, mV | ratio | predicted area, um2 | measured area, um2 | ratio | agrees |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach record $records {
+        dict with record {
+            set pair [format "4 x %d x %.2f um / %.2f um" [dict get $sizes pair fingers] \
+                [expr {[dict get $sizes pair finger_width] * 1e6}] [expr {[dict get $sizes pair length] * 1e6}]]
+            set plates [format "4 x %.1f um" [expr {[dict get $sizes capacitor side] * 1e6}]]
+            lappend lines [format "| %s | %.2f | %s | %s | %.3f | %.3f | %.2f | %.1f | %.1f | %.3f | %s |" \
+                $name [expr {$target * 1e3}] $pair $plates [expr {$predicted_sigma * 1e3}] \
+                [expr {$sigma * 1e3}] $offset_ratio $predicted_area $area $area_ratio \
+                [expr {$agrees ? "yes" : "no"}]]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc gelda::agree::run {kitname args} {
+    variable tolerance
+    variable needed
+    set options [dict merge [list -out [file join design $kitname] -reports build/signoff] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-out -reports}} {
+            error "unknown option '$key' (known: -out, -reports)"
+        }
+    }
+    set records [compare $kitname [dict get $options -reports]]
+    set table [table $records]
+    puts $table
+    lassign [error_of $records] worst error
+    set agreeing [llength [lsearch -all -exact [lmap record $records {dict get $record agrees}] 1]]
+    puts [format "%d of %d variants agree within %.0f %%; worst offset prediction error %.3f (%s)" \
+        $agreeing [llength $records] [expr {$tolerance * 100}] $error $worst]
+    set variants [dict create]
+    foreach record $records {
+        dict set variants [dict get $record name] [dict filter $record key target predicted_sigma \
+            sigma offset_ratio predicted_area area area_ratio agrees]
+    }
+    set record [dict create generated "[concat gelda agree $kitname $args]; do not edit" kit $kitname \
+        offset_error $error worst $worst agreeing $agreeing variants $variants]
+    set objects [concat variants [lmap name [dict keys $variants] {string cat variants/ $name}]]
+    gelda::size::save [file join [dict get $options -out] agreement.json] [gelda::size::json $record $objects]
+    if {$agreeing < $needed} {
+        error "agreement fails: $agreeing of [llength $records] variants agree within [expr {round($tolerance * 100)}] %, $needed needed"
+    }
+    return $records
+}
