@@ -5,8 +5,10 @@ namespace eval gelda::agree {
 
 # VARIANTS
 # The study's offset targets in V, one variant a line: name and target.
-proc gelda::agree::variants {kitname} {
-    set path [file join design $kitname variants.txt]
+proc gelda::agree::variants {kitname {path {}}} {
+    if {$path eq ""} {
+        set path [file join design $kitname variants.txt]
+    }
     if {![file exists $path]} {
         error "no variants file $path"
     }
@@ -72,12 +74,36 @@ proc gelda::agree::compare {kitname {reports build/signoff}} {
         set predicted_sigma [dict get $predicted offset_corners $corner sigma]
         set offset_ratio [expr {$predicted_sigma / $sigma}]
         set area_ratio [expr {[dict get $predicted area_um2] / $area}]
-        set agrees [expr {abs($offset_ratio - 1) <= $tolerance && abs($area_ratio - 1) <= $tolerance}]
+        set agrees [agrees $offset_ratio $area_ratio]
         lappend records [dict create name $name target $target sizes $sizes \
             predicted_sigma $predicted_sigma sigma $sigma offset_ratio $offset_ratio \
             predicted_area [dict get $predicted area_um2] area $area area_ratio $area_ratio agrees $agrees]
     }
     return $records
+}
+
+proc gelda::agree::agrees {offset_ratio area_ratio} {
+    variable tolerance
+    foreach ratio [list $offset_ratio $area_ratio] {
+        if {![string is double -strict $ratio] || [catch {expr {$ratio > 0}} positive] || !$positive} {
+            error "ratio '$ratio' is not a positive number"
+        }
+    }
+    return [expr {abs($offset_ratio - 1) <= $tolerance + 1e-12 && abs($area_ratio - 1) <= $tolerance + 1e-12}]
+}
+
+# The count of variants that agree, or a failure below the number needed.
+proc gelda::agree::verdict {records} {
+    variable tolerance
+    variable needed
+    set agreeing 0
+    foreach record $records {
+        incr agreeing [dict get $record agrees]
+    }
+    if {$agreeing < $needed} {
+        error "agreement fails: $agreeing of [llength $records] variants agree within [expr {round($tolerance * 100)}] %, $needed needed"
+    }
+    return $agreeing
 }
 
 proc gelda::agree::read_sizes {path} {
@@ -137,7 +163,10 @@ proc gelda::agree::run {kitname args} {
     set table [table $records]
     puts $table
     lassign [error_of $records] worst error
-    set agreeing [llength [lsearch -all -exact [lmap record $records {dict get $record agrees}] 1]]
+    set agreeing 0
+    foreach record $records {
+        incr agreeing [dict get $record agrees]
+    }
     puts [format "%d of %d variants agree within %.0f %%; worst offset prediction error %.3f (%s)" \
         $agreeing [llength $records] [expr {$tolerance * 100}] $error $worst]
     set variants [dict create]
@@ -149,8 +178,25 @@ proc gelda::agree::run {kitname args} {
         offset_error $error worst $worst agreeing $agreeing variants $variants]
     set objects [concat variants [lmap name [dict keys $variants] {string cat variants/ $name}]]
     gelda::size::save [file join [dict get $options -out] agreement.json] [gelda::size::json $record $objects]
-    if {$agreeing < $needed} {
-        error "agreement fails: $agreeing of [llength $records] variants agree within [expr {round($tolerance * 100)}] %, $needed needed"
-    }
+    verdict $records
     return $records
+}
+
+# A figure of a signoff report, such as gelda_comp.area_um2.
+proc gelda::agree::figure {path name} {
+    package require json
+    if {![file exists $path]} {
+        error "no signoff report $path"
+    }
+    if {[catch {json::json2dict [gelda::batch::slurp $path]} report]} {
+        error "$path is not JSON: $report"
+    }
+    if {![dict exists $report figures $name]} {
+        error "$path has no figure $name"
+    }
+    set value [dict get $report figures $name]
+    if {![string is double -strict $value]} {
+        error "figure $name of $path is not a number: '$value'"
+    }
+    return $value
 }

@@ -340,16 +340,17 @@ proc gelda::prove::signoff_rows {path} {
     return $records
 }
 
-# One row of that table. The row must stand exactly once with a number, on the netlist named.
-proc gelda::prove::signoff_value {path row netlist} {
+# One row of that table, at one place (a corner) when where is given. The row must stand exactly
+# once with a number, on the netlist named.
+proc gelda::prove::signoff_value {path row netlist {where {}}} {
     set found {}
     foreach record [signoff_rows $path] {
-        if {[dict get $record row] eq $row} {
+        if {[dict get $record row] eq $row && ($where eq "" || [dict get $record where] eq $where)} {
             lappend found $record
         }
     }
     if {[llength $found] != 1} {
-        error "row $row stands [llength $found] times in $path"
+        error "row $row[expr {$where eq "" ? "" : " at $where"}] stands [llength $found] times in $path"
     }
     set record [lindex $found 0]
     if {[dict get $record netlist] ne $netlist} {

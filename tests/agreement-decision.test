@@ -1,0 +1,24 @@
+# The decision-time model against signoff's decision bench on the extracted layout of the sized
+# comparator, at ss_cold and V4. The model has been seen to read 19 to 27 % low at every corner
+# (doc/sizing.md), so the bound of 35 % holds it while a factor of two fails.
+case agreement-decision-ss-cold {
+    set context [gelda::size::context sky130 tables/sky130]
+    set sizes [gelda::agree::read_sizes design/sky130/sizes.json]
+    set predicted [dict get [gelda::size::decision $context ss_cold $sizes] time]
+    set measured [expr {1e-9 * [gelda::prove::signoff_value build/signoff/stage1_sky130/spec/values.csv \
+        decision_v4 layout ss_cold]}]
+    set ratio [expr {$predicted / $measured}]
+    puts [format "      predicted %.2f ns, signoff %.2f ns, ratio %.3f" [expr {$predicted * 1e9}] \
+        [expr {$measured * 1e9}] $ratio]
+    check {abs($ratio - 1) <= 0.35} "the decision-time model is off by more than 35 %"
+}
+
+# The area model is the generator's floorplan, so it must give signoff's LVS area exactly.
+case agreement-area-drawn {
+    set sizes [gelda::agree::read_sizes design/sky130/sizes.json]
+    set context [gelda::size::context sky130 tables/sky130]
+    set predicted [expr {[gelda::size::area $sizes] * 1e12}]
+    set measured [gelda::agree::figure build/signoff/stage1_sky130/report.json gelda_comp.area_um2]
+    puts [format "      floorplan %.1f um2, signoff %.1f um2" $predicted $measured]
+    check {abs($predicted / $measured - 1) < 1e-3} "the floorplan and the layout differ in area"
+}
