@@ -1,6 +1,6 @@
 # Gelda
 
-Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits, which the sizing will read, and the SKY130 comparator: its xschem schematic, a Magic layout script, the offset and decision-time benches, and the sign-off configuration that judges them.
+Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits, the least-area sizing of the SKY130 comparator from those tables, and the comparator itself: its xschem schematic, symbol and benches written by the tool from the sizes, a Magic layout script that draws the sizes, and the sign-off configuration that judges them. An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
 
 ## Set-up
 
@@ -24,23 +24,25 @@ The machine image carries these tools. Where one is missing, `.ci/run` installs 
 | target | does |
 |---|---|
 | `make tables` | `gelda characterise sky130` and `gelda characterise sg13g2`, which rewrite the committed tables in tables/ |
-| `make build KIT=sky130` | xschem netlists into build/sky130/netlist, Magic GDS into build/sky130/gds |
+| `make size KIT=sky130` | `gelda size sky130`, which rewrites design/sky130/sizes.json and predicted.json and prints the budget split |
+| `make agreement KIT=sky130` | sizes, writes, draws and signs off the five variants of design/sky130/variants.txt, then `gelda agree sky130` prints predicted against measured offset and area, and fails unless four of five agree within 25 % |
+| `make build KIT=sky130` | `gelda write sky130` where the sizes have changed, then xschem netlists into build/sky130/netlist and Magic GDS into build/sky130/gds |
 | `make signoff KIT=sky130` | `signoff run signoff/stage1_sky130.toml` |
 | `make prove KIT=sky130` | `gelda prove sky130`, the plain ngspice Monte Carlo of the comparator offset, by staircase and by the offset bench on the same draws |
 | `make extract KIT=sky130` | `signoff extract`, the extracted netlist that `gelda pairs sky130` and our layout tests read |
-| `make test` | all of the above, with the kit tables written into build/KIT/tables and compared with the committed ones, then the characterisation tests, the agreement test and our layout tests (substrate taps, matched nets) |
+| `make test` | all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets) |
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| design/sky130 | xschem schematics and symbols |
-| layout/sky130 | Magic Tcl scripts that draw each cell |
-| benches/sky130 | ngspice benches that signoff runs |
+| design/sky130 | sizes.json and predicted.json from `gelda size`, the xschem schematic and symbol from `gelda write`, the agreement study's variants and its measured prediction error (agreement.json) |
+| layout/sky130 | Magic Tcl scripts that draw each cell from its sizes, and the floorplan rules that the sizing's area model shares |
+| benches/sky130 | ngspice benches that signoff runs, written by `gelda write` from lib/gelda/templates |
 | lib/gelda | the Tcl package behind `gelda` |
 | kits | kit facts: model libraries, corners, devices and their lengths |
 | tables | the kit tables that `gelda characterise` generates (committed, not edited) |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations (the stage, and the agreement study's variants), the locked limits and the pending list |
 | checks | our own layout check (substrate tap reach, KLayout Python) |
 | tests | our own suites, cases, fixtures and planted faults |
 | doc | design notes, the review table and the CI budget |
