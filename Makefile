@@ -89,6 +89,7 @@ test: build
 	./gelda characterise sg13g2 -out build/sg13g2/tables
 	tclsh tests/run.tcl characterise
 	./gelda prove $(KIT)
+	$(MAKE) --no-print-directory agreement
 	signoff run signoff/stage1_$(KIT).toml
 	signoff extract signoff/stage1_$(KIT).toml $(CELLS)
 	tclsh tests/run.tcl unit agreement layout

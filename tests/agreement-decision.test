@@ -22,3 +22,20 @@ case agreement-area-drawn {
     puts [format "      floorplan %.1f um2, signoff %.1f um2" $predicted $measured]
     check {abs($predicted / $measured - 1) < 1e-3} "the floorplan and the layout differ in area"
 }
+
+# The study run by make test must give the record that the sizing reads.
+case agreement-study-record {
+    package require json
+    set committed [json::json2dict [gelda::batch::slurp design/sky130/agreement.json]]
+    set fresh [json::json2dict [gelda::batch::slurp build/sky130/agreement/agreement.json]]
+    check {[dict get $committed agreeing] == [dict get $fresh agreeing]} "the count of agreeing variants moved"
+    check {abs([dict get $fresh offset_error] - [dict get $committed offset_error]) <= 1e-3} \
+        "the worst prediction error moved from [dict get $committed offset_error] to [dict get $fresh offset_error]"
+    dict for {name record} [dict get $committed variants] {
+        foreach key {sigma predicted_sigma area predicted_area} {
+            set old [dict get $record $key]
+            set new [dict get $fresh variants $name $key]
+            check {abs($new / $old - 1) <= 1e-3} "$name $key moved from $old to $new"
+        }
+    }
+}
