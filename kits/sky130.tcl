@@ -91,7 +91,7 @@ set comparator {
     wiring {gate 44.4e-15 drain 20.1e-15 output 8.6e-15}
     stages 3
     search {
-        lengths {0.5e-6 0.75e-6 1e-6 2e-6}
+        lengths {0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
         fingers {1 2 3 4}
         finger_width {1e-6 4e-6}
         sides {4e-6 4.5e-6 5e-6 5.5e-6 6e-6 6.5e-6 7e-6 7.5e-6 8e-6}
