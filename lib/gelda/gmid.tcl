@@ -191,6 +191,7 @@ proc gelda::gmid::thresholds {kit name data} {
 # magnitudes). ID/W is interpolated by its logarithm.
 namespace eval gelda::gmid {
     variable surfaces [dict create]
+    variable tables [dict create]
 }
 
 proc gelda::gmid::lookup {path length vds vgs quantity} {
@@ -198,7 +199,11 @@ proc gelda::gmid::lookup {path length vds vgs quantity} {
     set column [dict get {id_w id_w_a_per_m gm_id gm_id_per_v gds_id gds_id_per_v cgg_w cgg_w_f_per_m cdd_w cdd_w_f_per_m} $quantity]
     set key [list $path $length $column]
     if {![dict exists $surfaces $key]} {
-        set table [gelda::table::read $path]
+        variable tables
+        if {![dict exists $tables $path]} {
+            dict set tables $path [gelda::table::read $path]
+        }
+        set table [dict get $tables $path]
         set lengths [lsort -unique -real [lmap row [dict get $table rows] {lindex $row 0}]]
         if {[lsearch -real $lengths $length] < 0 && ![on_grid $lengths $length]} {
             error "L = $length is not on the table's grid ([join $lengths {, }])"

@@ -541,8 +541,10 @@ proc gelda::size::area {sizes} {
 # SEARCH
 # For every length and plate side the least total pair width that meets the target at its worst
 # corner, by bisection on a 0.01 um finger grid; every finger count that gives that width within
-# the finger range is a candidate. Candidates go by area, then gate area, then plate side, and
-# the first that also meets the decision share wins.
+# the finger range is a candidate. The least area wins, then the least gate area, then the least
+# plate side, among candidates that also meet the decision share. Lengths and sides are taken in
+# the order of the area their smallest pair would need, and the search stops where that bound
+# passes the best area found.
 proc gelda::size::sizes {context length fingers finger_width side} {
     set comparator [dict get $context comparator]
     return [dict create \
@@ -552,6 +554,19 @@ proc gelda::size::sizes {context length fingers finger_width side} {
             units [dict get $comparator units]]]
 }
 
+# True when the first key {area gate side} is smaller than the second.
+proc gelda::size::before {first second} {
+    foreach a $first b $second {
+        if {$a < $b - 1e-6 * abs($b)} {
+            return 1
+        }
+        if {$a > $b + 1e-6 * abs($b)} {
+            return 0
+        }
+    }
+    return 0
+}
+
 proc gelda::size::search {context target} {
     variable decision_share
     set search [dict get $context comparator search]
@@ -559,59 +574,78 @@ proc gelda::size::search {context target} {
     set units [dict get $context comparator units]
     set fingers [dict get $search fingers]
     set grid [expr {1e-8 * $units}]
-    set candidates {}
-    set tried 0
+
+    # bounds
+    set combinations {}
     foreach length [dict get $search lengths] {
         foreach side [dict get $search sides] {
-            # total width in grid steps of one finger of the widest count
-            set low [expr {int(round($units * [lindex $fingers 0] * $narrow / $grid))}]
-            set high [expr {int(round($units * [lindex $fingers end] * $wide / $grid))}]
-            set meets [list apply {{context target length side grid units width} {
-                set sizes [gelda::size::sizes $context $length 1 [expr {$width * $grid / $units}] $side]
-                return [gelda::size::meets $context $sizes $target]
-            }} $context $target $length $side $grid $units]
-            incr tried
-            if {![{*}$meets $high]} {
+            set smallest [sizes $context $length [lindex $fingers 0] $narrow $side]
+            if {![catch {area $smallest} bound]} {
+                lappend combinations [list $length $side $bound]
+            }
+        }
+    }
+    set combinations [lsort -real -index 2 $combinations]
+
+    set chosen {}
+    set key {}
+    set candidates 0
+    set tried 0
+    foreach combination $combinations {
+        lassign $combination length side bound
+        if {[llength $key] && $bound > [lindex $key 0] * (1 + 1e-6)} {
+            break
+        }
+        incr tried
+        # total width in grid steps of one finger of the widest count
+        set low [expr {int(round($units * [lindex $fingers 0] * $narrow / $grid))}]
+        set high [expr {int(round($units * [lindex $fingers end] * $wide / $grid))}]
+        set meets [list apply {{context target length side grid units width} {
+            set sizes [gelda::size::sizes $context $length 1 [expr {$width * $grid / $units}] $side]
+            return [gelda::size::meets $context $sizes $target]
+        }} $context $target $length $side $grid $units]
+        if {![{*}$meets $high]} {
+            continue
+        }
+        if {[{*}$meets $low]} {
+            set high $low
+        }
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[{*}$meets $middle]} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        foreach count $fingers {
+            set steps [expr {int(ceil(double($high) / $count))}]
+            set finger_width [expr {$steps * $grid / $units}]
+            if {$finger_width < $narrow - 1e-12 || $finger_width > $wide + 1e-12} {
                 continue
             }
-            if {[{*}$meets $low]} {
-                set high $low
+            set sizes [sizes $context $length $count $finger_width $side]
+            if {[catch {area $sizes} area]} {
+                continue
             }
-            while {$high - $low > 1} {
-                set middle [expr {($low + $high) / 2}]
-                if {[{*}$meets $middle]} {
-                    set high $middle
-                } else {
-                    set low $middle
-                }
+            incr candidates
+            set candidate [list $area [expr {[pair_width $sizes] * $length}] $side]
+            if {[llength $key] && ![before $candidate $key]} {
+                continue
             }
-            foreach count $fingers {
-                set steps [expr {int(ceil(double($high) / $count))}]
-                set finger_width [expr {$steps * $grid / $units}]
-                if {$finger_width < $narrow - 1e-12 || $finger_width > $wide + 1e-12} {
-                    continue
-                }
-                set sizes [sizes $context $length $count $finger_width $side]
-                if {[catch {area $sizes} area]} {
-                    continue
-                }
-                lappend candidates [list $sizes $area [expr {[pair_width $sizes] * $length}] $side]
+            if {[lindex [worst_decision $context $sizes] 1] <= $decision_share} {
+                set chosen $sizes
+                set key $candidate
             }
         }
     }
-    if {![llength $candidates]} {
+    if {!$candidates} {
         error "no size within the search meets an offset sigma of [format %.3f [expr {$target * 1e3}]] mV"
     }
-    set ordered [lsort -real -index 3 $candidates]
-    set ordered [lsort -real -index 2 $ordered]
-    set ordered [lsort -real -index 1 $ordered]
-    foreach candidate $ordered {
-        set sizes [lindex $candidate 0]
-        if {[lindex [worst_decision $context $sizes] 1] <= $decision_share} {
-            return [dict create sizes $sizes candidates [llength $candidates] searched $tried]
-        }
+    if {![llength $key]} {
+        error "no size that meets the offset target decides within [format %.1f [expr {$decision_share * 1e9}]] ns"
     }
-    error "no size that meets the offset target decides within [format %.1f [expr {$decision_share * 1e9}]] ns"
+    return [dict create sizes $chosen candidates $candidates searched $tried]
 }
 
 # BUDGET
