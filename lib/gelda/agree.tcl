@@ -141,7 +141,7 @@ proc gelda::agree::table {records} {
             set pair [format "4 x %d x %.2f um / %.2f um" [dict get $sizes pair fingers] \
                 [expr {[dict get $sizes pair finger_width] * 1e6}] [expr {[dict get $sizes pair length] * 1e6}]]
             set plates [format "4 x %.1f um" [expr {[dict get $sizes capacitor side] * 1e6}]]
-            lappend lines [format "| %s | %.2f | %s | %s | %.3f | %.3f | %.2f | %.1f | %.1f | %.3f | %s |" \
+            lappend lines [format "| %s | %.2f | %s | %s | %.3f | %.3f | %.3g | %.1f | %.1f | %.4g | %s |" \
                 $name [expr {$target * 1e3}] $pair $plates [expr {$predicted_sigma * 1e3}] \
                 [expr {$sigma * 1e3}] $offset_ratio $predicted_area $area $area_ratio \
                 [expr {$agrees ? "yes" : "no"}]]
