@@ -62,6 +62,7 @@ variant:
 	  > build/$(KIT)/variants/$(VARIANT)/gds/magic.log 2>&1 < /dev/null
 	test -s build/$(KIT)/variants/$(VARIANT)/gds/gelda_comp.gds
 	signoff run signoff/agreement_$(KIT).toml -D variant=$(VARIANT)
+	cp build/signoff/agreement_$(KIT)-$(VARIANT)/spec/values.csv build/$(KIT)/variants/$(VARIANT)/values.csv
 
 signoff: build
 	signoff run signoff/stage1_$(KIT).toml

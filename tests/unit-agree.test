@@ -48,6 +48,6 @@ case unit-agree-sizes {
     fails {gelda::agree::read_sizes tests/cases/size_agreement.json} "*has no pair.finger_width"
 }
 
-case unit-agree-reports-missing {
+case unit-agree-variants-missing {
     fails {gelda::agree::compare sky130 tests/cases} "no s*"
 }

@@ -57,18 +57,23 @@ proc gelda::agree::prepare {kitname} {
 
 # COMPARISON
 # Each variant's sizes, as measured, are predicted again by the tool as it stands, at the
-# mismatch corner where signoff measured them. A variant agrees when both its offset sigma and
+# mismatch corner where signoff measured them. make agreement copies signoff's table of each
+# variant into the variant's folder, because signoff's own folders stay out of the copies in
+# which it plants faults. A variant agrees when both its offset sigma and
 # its area lie within the tolerance of the measured ones.
-proc gelda::agree::compare {kitname {reports build/signoff}} {
+proc gelda::agree::compare {kitname {variants {}}} {
     variable tolerance
     set context [gelda::size::context $kitname [file join tables $kitname]]
     set corner [dict get $context kit mismatch_corner]
     set records {}
+    if {$variants eq ""} {
+        set variants [file join build $kitname variants]
+    }
     dict for {name target} [variants $kitname] {
-        set folder [file join build $kitname variants $name]
+        set folder [file join $variants $name]
         set sizes [read_sizes [file join $folder sizes.json]]
         set predicted [gelda::size::predict $context $sizes]
-        set values [file join $reports agreement_$kitname-$name spec values.csv]
+        set values [file join $folder values.csv]
         set sigma [expr {1e-3 * [gelda::prove::signoff_value $values offset_v4 layout]}]
         set area [gelda::prove::signoff_value $values area layout]
         set predicted_sigma [dict get $predicted offset_corners $corner sigma]
@@ -153,13 +158,13 @@ proc gelda::agree::table {records} {
 proc gelda::agree::run {kitname args} {
     variable tolerance
     variable needed
-    set options [dict merge [list -out [file join design $kitname] -reports build/signoff] $args]
+    set options [dict merge [list -out [file join design $kitname] -variants [file join build $kitname variants]] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-out -reports}} {
-            error "unknown option '$key' (known: -out, -reports)"
+        if {$key ni {-out -variants}} {
+            error "unknown option '$key' (known: -out, -variants)"
         }
     }
-    set records [compare $kitname [dict get $options -reports]]
+    set records [compare $kitname [dict get $options -variants]]
     set table [table $records]
     puts $table
     lassign [error_of $records] worst error
