@@ -55,12 +55,15 @@ not built yet (with the pending row).
    * - R9
      - pelgrom_no_sqrt can pass the agreement test
      - SI units inside the tool, variant targets chosen to expose either reading
-     - Pelgrom tables in V m and m (tables/KIT/pelgrom.csv); built. pelgrom_no_sqrt fault; not
-       built yet
+     - Pelgrom tables in V m and m (tables/KIT/pelgrom.csv); built. pelgrom_no_sqrt fault against
+       the agreement study, expected ratios in tests/faults/pelgrom_no_sqrt.md (every variant off
+       by a factor of more than 400 in either reading); built and checked on SKY130
    * - R10
      - a 1.6 mV offset target leaves a binding row to the seed
      - size to 1.3 mV until the prediction error is measured
-     - offset rows; the comparator's estimate is 1.05 mV, its layout measures 1.28 mV over 300 samples
+     - offset rows. gelda size targets 2 mV / (1.221 (1 + e)) with e = 0.117 measured by the
+       agreement study (doc/agreement.md), 1.466 mV; the sized cell measures 1.54 mV at tt and at
+       most 1.47 mV at ss_cold over 40 samples (doc/comparator.md); built and checked on SKY130
    * - R11
      - CI does not fit 60 minutes on two cores
      - 100 CPU minutes, full ramp at tt only, short ramp elsewhere

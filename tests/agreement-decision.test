@@ -1,5 +1,5 @@
 # The decision-time model against signoff's decision bench on the extracted layout of the sized
-# comparator, at ss_cold and V4. The model has been seen to read 19 to 27 % low at every corner
+# comparator, at ss_cold and V4. The model has been seen to read 22 to 27 % low at every corner
 # (doc/sizing.md), so the bound of 35 % holds it while a factor of two fails.
 case agreement-decision-ss-cold {
     set context [gelda::size::context sky130 tables/sky130]

@@ -1,6 +1,6 @@
 # Comparator (SKY130)
 
-Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind a sampled capacitive input, with an SR latch on its outputs. The schematic is design/sky130/gelda_comp.sch, the layout is drawn by layout/sky130/gelda_comp.tcl, and the benches are benches/sky130/offset.spice and benches/sky130/decision.spice.
+Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind a sampled capacitive input, with an SR latch on its outputs. The schematic is design/sky130/gelda_comp.sch, the layout is drawn by layout/sky130/gelda_comp.tcl, and the benches are benches/sky130/offset.spice and benches/sky130/decision.spice. The schematic, its symbol and the benches are written by `gelda write sky130` from templates in lib/gelda/templates/sky130 and the sizes in design/sky130/sizes.json.
 
 ## Ports
 
@@ -49,18 +49,11 @@ All switches are transmission gates of low-threshold devices (nfet_01v8_lvt, pfe
 
 So the comparator needs no deep N-well, and no off switch loads a tap through a junction.
 
-## Offset sizing
+## Sizing
 
-The offset is estimated from Pelgrom terms scaled by each device group's input-referred sensitivity. The sensitivities come from `tclsh doc/studies/sensitivity.tcl`, which adds a gate step to one group at a time and repeats the offset bisection at V4 at tt without mismatch (run of 23 December 2026 on the present schematic). The coefficients are the plan's first probe (Gelda architecture, Comparator, Offset model): A_VT of 4.7 mV um for nfet_01v8 and 9.8 mV um for pfet_01v8. The kit tables now give 4.86 and 7.69 mV um at L = 1 um (doc/characterisation.md). The estimate below was not re-run with them, so its PMOS terms are pessimistic.
+The input pair and the input capacitors are sized by `gelda size sky130` (doc/sizing.md), which writes design/sky130/sizes.json. `gelda write sky130` writes the schematic, the symbol and both decks from it, and the Magic script draws the layout from the same file, so the three views cannot disagree on a size. The present sizes are four units a side of two fingers of W = 3.10 um, L = 1 um (24.8 um a side), and four MIM plates of 6 um x 6 um a side. They meet the offset target of 1.466 mV at every corner in the tool's model (1.465 mV at ff_hot, 1.362 mV at tt) and a predicted decision time of 4.63 ns at ss_hot. The hand-drawn cell before it had fingers of 4 um, which the model puts at 1.35 mV at ff_hot, in the same area, because the floorplan does not shrink below the cell as first drawn.
 
-| group | devices | W x L per side | sigma(dVT) | sensitivity | input-referred |
-|---|---|---|---|---|---|
-| input pair | xm1*, xm2* | 4 x 8 um x 1 um | 0.831 mV | 1.211 | 1.006 mV |
-| latch NMOS | xm3, xm4 | 4 um x 0.5 um | 3.323 mV | 0.086 | 0.286 mV |
-| latch PMOS | xm5, xm6 | 3 um x 0.35 um | 9.564 mV | 0.004 | 0.037 mV |
-| sum of squares | | | | | 1.046 mV |
-
-The pair's sensitivity of 1.21 is 1/alpha at the moment of decision. The latch PMOS step of 10 mV moved the offset by one bisection cell (0.039 mV), so its sensitivity is known only to that cell. The latch is shorter than in the first draft (NMOS 3 um x 1 um, PMOS 3 um x 1 um): at ss its outputs both fell below the inverters' threshold before it had regenerated, and at 2 ns a decade it left near-threshold inputs undecided for well over 8 ns. The shorter latch regenerates faster, and its larger sigma(dVT) is divided by a lower sensitivity, so the sum is almost unchanged. The switches' charge injection and the MIM mismatch are left out, so the estimate is a lower bound. The least-area search belongs to the tool.
+The earlier hand estimate scaled Pelgrom terms by sensitivities from `tclsh doc/studies/sensitivity.tcl` (an input pair sensitivity of 1.211, a latch NMOS one of 0.086). That study was run on the hand-drawn schematic and not again. The tool's alpha at tt, 0.746, and its latch gain give 1.34 and 0.090 for the same sensitivities at the present sizes.
 
 ## Offset bench
 
@@ -70,28 +63,27 @@ A run counts as high once D is high and D and DB have stood apart for the last n
 
 ## Measured offset
 
-`signoff run signoff/stage1_sky130.toml`, inside `make test` at commit c9546c8 on 23 December 2026, measures the offset rows on the extracted layout:
+`signoff run signoff/stage1_sky130.toml` at commit b088152 on 23 December 2026 measures the offset rows on the extracted layout of the sized cell:
 
 | sigma, mV | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
 |---|---|---|---|---|---|---|---|
-| tt, 40 samples (offset_v1 to v7) | 0.92 | 0.92 | 0.92 | 0.92 | 0.92 | 0.92 | 0.91 |
-| ss_cold, 40 samples (offset_cold_v1 to v7) | 0.90 | 0.91 | 0.91 | 0.91 | 0.95 | 0.88 | 0.87 |
-| tt, 300 samples | 1.26 | 1.26 | 1.26 | 1.26 | 1.26 | 1.26 | 1.27 |
+| tt, 40 samples (offset_v1 to v7) | 1.54 | 1.54 | 1.55 | 1.54 | 1.54 | 1.54 | 1.54 |
+| ss_cold, 40 samples (offset_cold_v1 to v7) | 1.42 | 1.42 | 1.42 | 1.41 | 1.47 | 1.47 | 1.45 |
 
-The last row comes from `signoff sim signoff/stage1_sky130.toml offset --corner tt --samples 300` on the same layout. Every row is met against 2 mV. The stretch rows against 1 mV pass with the 40 fixed samples, but the 300-sample figure of 1.26 mV shows that the 40 draws lie low, at 0.73 of it, just outside the 0.78 to 1.22 band that holds 95 % of 40-sample estimates. The stretch target is therefore not met by the design, only by the draw. Before the plate switch, `signoff sim signoff/stage1_sky130.toml offset --corner ss_cold --seed 4242` read 2.05 mV at V5 (Gelda design review, R13).
+Every row is met against 2 mV. The tool predicts 1.36 mV at tt, so the layout reads 1.13 times its prediction, close to the worst variant of the agreement study (doc/agreement.md). The stretch rows against 1 mV are missed. The cell as drawn by hand read 0.92 mV at tt over the same 40 seeds and 1.26 mV over 300 samples (`signoff sim signoff/stage1_sky130.toml offset --corner tt --samples 300`), which shows how far a 40-sample figure can lie from the true sigma. Before the plate switch, `signoff sim signoff/stage1_sky130.toml offset --corner ss_cold --seed 4242` read 2.05 mV at V5 on the hand-drawn cell (Gelda design review, R13).
 
 Without mismatch (offset_nominal_v1 to v7, the same run), in mV:
 
 | corner | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
 |---|---|---|---|---|---|---|---|
-| tt | -0.33 | -0.33 | -0.33 | -0.21 | -0.06 | +0.10 | +0.18 |
-| ss_hot | -0.18 | -0.18 | -0.14 | -0.02 | +0.10 | +0.18 | +0.29 |
-| ss_cold | -0.10 | -0.10 | -0.10 | -0.14 | -0.29 | -0.25 | -0.14 |
-| ff_hot | -0.49 | -0.41 | -0.29 | -0.10 | +0.06 | +0.25 | +0.37 |
+| tt | -0.10 | -0.14 | -0.10 | +0.02 | +0.21 | +0.37 | +0.49 |
+| ss_hot | +0.02 | +0.06 | +0.06 | +0.18 | +0.29 | +0.45 | +0.53 |
+| ss_cold | +0.02 | +0.02 | +0.06 | +0.02 | -0.18 | -0.14 | +0.02 |
+| ff_hot | -0.18 | -0.10 | +0.06 | +0.25 | +0.45 | +0.64 | +0.76 |
 
-Every figure lies within the rows' -1 to +1 mV, against -1.50 to +1.74 mV before (R14). The schematic reads -0.02 to +0.10 mV. Most of what the layout adds comes from the 7.4 fF between GA and GB: when GB is released, part of the charge of its reset switch lands on GA, which is already floating. Taking that coupling out of the extracted netlist brought ff_hot to about -0.2 to 0 mV. Equalising every other coupling between the two sides changed almost nothing. A line of trkdb drawn under the B-side plate balances the charge that trkd puts on PB while it is held, and took ss_cold at V5 to V7 from -0.84 mV to -0.33 mV.
+Every figure lies within the rows' -1 to +1 mV, against -1.50 to +1.74 mV on the first layout (R14). On the hand-drawn cell the same rows read -0.49 to +0.37 mV. Most of what the layout adds there came from the 7.4 fF between GA and GB: when GB is released, part of the charge of its reset switch lands on GA, which is already floating. Taking that coupling out of the extracted netlist brought ff_hot to about -0.2 to 0 mV. A line of trkdb drawn under the B-side plate balances the charge that trkd puts on PB while it is held, and took ss_cold at V5 to V7 from -0.84 mV to -0.33 mV. The narrower pair of the sized cell moves V5 to V7 up by about 0.3 mV at tt, ss_hot and ff_hot, which was not traced further.
 
-The second simulation is `gelda prove sky130`. For each of 40 seeds it runs, in one ngspice run and so on one mismatch draw of the schematic, a staircase (the phases at 20 ns, VIN rising 0.25 mV a conversion through V4) and the offset bench as signoff runs it. In the same `make test` the staircase read 1.086 mV and the bisection 1.079 mV, a ratio of 1.006 against the bound of sqrt(2) derived in tests/agreement-offset.md. signoff's layout figure at V4 (0.917 mV) is printed beside them and gates nothing, since its draws are other draws on another netlist.
+The second simulation is `gelda prove sky130`. For each of 40 seeds it runs, in one ngspice run and so on one mismatch draw of the schematic, a staircase (the phases at 20 ns, VIN rising 0.25 mV a conversion through V4) and the offset bench as signoff runs it. In the same run of `make test` the staircase read 1.172 mV and the bisection 1.180 mV, a ratio of 0.993 against the bound of sqrt(2) derived in tests/agreement-offset.md. signoff's layout figure at V4 (1.545 mV) is printed beside them and gates nothing, since its draws are other draws on another netlist.
 
 ## Decision time
 
@@ -99,28 +91,32 @@ Decision time runs from the rise of LAT until DONE is high and D and DB stand ap
 
 | corner | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| at V3, ns | 4.36 | 7.14 | 6.42 | 3.34 |
-| at V4, ns | 4.34 | 7.10 | 6.46 | 3.36 |
+| at V3, ns | 3.86 | 6.32 | 5.75 | 3.04 |
+| at V4, ns | 3.84 | 6.30 | 5.77 | 3.08 |
+
+The tool's model predicts 2.99, 4.63, 4.33 and 2.37 ns, 22 to 27 % low (doc/sizing.md). The hand-drawn cell, with its wider pair, took 7.10 ns at ss_hot.
 
 The plan splits each conversion into 20 ns of decision and 80 ns of analog settling at ss_cold, and C1 and the flash decide in turn inside the 20 ns. The configuration therefore carries two rows of our own, decision_v3 and decision_v4, at most 10 ns each at every corner.
 
 ## Layout
 
-signoff's LVS figure is 1067.4 um2 (45.0 um x 23.7 um). The MIM array of eight 6 um x 6 um units in ABBA over BAAB sets the height, and the transistors sit under it. The input pair is two rows, ABBA over BAAB, with two fingers of W = 4 um per unit and a dummy at each row end. The plate switch adds 1.12 um to each switch column.
+layout/sky130/gelda_comp.tcl draws the cell from design/sky130/sizes.json, and layout/sky130/floorplan.tcl holds the arithmetic of its outline, which the sizing reads as its area model. signoff's LVS figure is 1067.4 um2 (45.04 um x 23.70 um) at the present sizes. The MIM array of eight units in ABBA over BAAB sets the height, and the transistors sit under it. The input pair is two rows, ABBA over BAAB, with its fingers per unit side by side and a dummy at each row end. The plate switch adds 1.12 um to each switch column.
 
-Every NMOS diffusion lies within 5 um of a substrate tap: strips run between the input rows, beside the switch nfets and under the phase inverters. `python3 checks/taps.py build/sky130/gds/gelda_comp.gds` reads the GDS and fails past 5 um. It gives 4.87 um, in the input pair, against 7.50 um before the strips.
+The generator takes 1 to 4 fingers a unit, fingers of 1 to 4 um on a 0.01 um grid, L of 0.35, 0.5, 0.75, 1, 2 or 4 um, and plates of 4 to 8 um in 0.5 um steps, and refuses anything else. Shorter devices are refused because Magic's generator then alternates the gate contacts between top and bottom, which the row's gate wiring does not take. Everything beyond |x| = 7.95 um moves out when the pair's row or the capacitor array no longer fits, and everything beyond |y| = 6.7 um when the plates grow past 6 um. The cell never shrinks below 45.04 um x 23.70 um, because the latch, the output logic and the switch columns set that size. Nine size sets from the smallest to 4 fingers of 4 um x 2 um with 8 um plates passed DRC, LVS, extraction, the tap check and the pair check when the generator was made, with outlines equal to the floorplan's.
 
-The matched nets, from the netlist that `signoff extract signoff/stage1_sky130.toml gelda_comp` writes, printed by `./gelda pairs sky130` (total wiring capacitance of each net, the same run):
+Every NMOS diffusion lies within 5 um of a substrate tap: strips run between the input rows, beside the switch nfets and under the phase inverters, and a grown cell adds a tap beside each latch nfet. `python3 checks/taps.py build/sky130/gds/gelda_comp.gds` reads the GDS and fails past 5 um. It gives 4.45 um at the present sizes.
+
+The matched nets, from the netlist that `signoff extract signoff/stage1_sky130.toml gelda_comp` writes, printed by `./gelda pairs sky130` (total wiring capacitance of each net, the run at commit b088152):
 
 | nets | fF | fF | difference |
 |---|---|---|---|
-| ga, gb | 44.42 | 45.24 | 1.8 % |
-| pa, pb | 65.03 | 65.64 | 0.9 % |
-| p, q | 20.06 | 19.68 | 1.9 % |
+| ga, gb | 43.30 | 44.13 | 1.9 % |
+| pa, pb | 64.45 | 65.07 | 1.0 % |
+| p, q | 16.90 | 16.64 | 1.5 % |
 | oa, ob | 8.57 | 8.53 | 0.5 % |
 | xa, xb | 8.49 | 8.46 | 0.4 % |
 
-Our layout test fails when a pair differs by more than 5 %. xa carried 3.9 fF against 8.5 fF on xb before an open-ended line of xa was drawn beside xb's route as a matching load.
+Our layout test fails when a pair differs by more than 5 %. xa carried 3.9 fF against 8.5 fF on xb before an open-ended line of xa was drawn beside xb's route as a matching load. In a grown cell the open end moves out by twice the growth, which held xa and xb within 0.4 % over the size sets.
 
 Four comparators take about 4,270 um2 against the plan's 2,500 um2 share of a 5,000 um2 stage, and within the 20,000 um2 limit and the 10,000 um2 stretch target.
 

@@ -33,4 +33,28 @@ LAT first pulls the common source down from its precharge. The tail then sits in
 
 The area model is the generator's floorplan itself: layout/sky130/floorplan.tcl computes the outline from the sizes, and the Magic script draws from the same procedures, so the predicted area is the drawn one by construction. A test holds it to signoff's LVS area.
 
-For each pair length and plate side of the search, the tool bisects the total pair width on a 0.01 um finger grid for the least width that meets the offset bound at its worst corner. Every finger count that gives that width within 1 to 4 um a finger is a candidate. Candidates are ordered by area, then gate area, then plate side, and the first that also meets the decision bound is taken. The search takes a few seconds.
+For each pair length and plate side of the search, the tool bisects the total pair width on a 0.01 um finger grid for the least width that meets the offset bound at its worst corner. Every finger count that gives that width within 1 to 4 um a finger is a candidate. The least area wins, then the least gate area, then the least plate side, among candidates that also meet the decision bound. Where the floorplan is flat, the tool therefore picks the smallest pair that meets the target, which keeps the gate capacitance and the decision time down and buys no offset margin beyond the target. Lengths and sides are searched in the order of the area their smallest pair would need, and the search stops once that bound passes the best area found.
+
+## Present sizes
+
+`gelda size sky130` at commit b088152 took 1.8 s. It printed the budget split and:
+
+    offset sigma target 1.466 mV: offset_v1 at most 2.00 mV over 40 samples, band 1.221, prediction error 0.117 (design/sky130/agreement.json)
+    pair 4 x 2 fingers of 3.10 um x 1.00 um a side, plates 4 of 6.0 um x 6.0 um a side
+    offset sigma 1.465 mV at ff_hot, decision 4.63 ns at ss_hot, area 1067.4 um2 (45.04 um x 23.70 um)
+
+| corner | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| offset sigma, mV | 1.362 | 1.324 | 1.298 | 1.465 |
+| pair term, mV | 1.308 | 1.270 | 1.270 | 1.366 |
+| latch term, mV | 0.350 | 0.354 | 0.241 | 0.506 |
+| alpha | 0.746 | 0.769 | 0.769 | 0.715 |
+| decision time, ns | 2.99 | 4.63 | 4.33 | 2.37 |
+
+The offset is worst at ff_hot, where gm/ID and the MIM plates are lowest. The tables' Pelgrom coefficients are those of tt at every corner.
+
+## Against measurement
+
+- Offset and area: the agreement study (doc/agreement.md) measured the predictions 4 to 12 % low on five variants, and the area exactly.
+- Decision time: signoff's decision bench on the sized cell's extracted layout (doc/comparator.md, Decision time) gave 3.84, 6.30, 5.77 and 3.08 ns at V4, against predictions 22 to 27 % low at every corner. tests/agreement-decision.test holds the ss_cold figure within 35 %. The model's source fall and integration take most of the time, and its gate droop (31 to 59 mV at the present sizes) is below the 140 mV that a waveform of the hand-drawn cell showed at tt, so the pair's current is taken too high. The sizing compares the prediction itself with the 10 ns share. At the present sizes the measured 6.30 ns still lies within it, but a pair near the decision bound could pass the model and miss the row.
+
