@@ -24,4 +24,4 @@ The area agrees exactly, because the area model is the generator's floorplan. No
 
 ## Decision time
 
-The decision-time model is compared with signoff's decision bench on the extracted layout of the signed-off comparator (tests/agreement-decision.test). In the `make test` run above it predicted 4.35 ns at ss_cold and V4 against 5.86 ns measured, a ratio of 0.74, inside the test's 35 % bound. The model reads low at every corner (doc/sizing.md).
+The decision-time model is compared with signoff's decision bench on the extracted layout of the sized comparator (tests/agreement-decision.test). In the run of `signoff run signoff/stage1_sky130.toml` and our tests at commit b088152 it predicted 4.33 ns at ss_cold and V4 against 5.77 ns measured, a ratio of 0.751, inside the test's 35 % bound. The model reads low at every corner (doc/sizing.md).
