@@ -85,3 +85,32 @@ case minmax-agreement-error {
     set records [list [dict create name v1 offset_ratio 0.7] [dict create name v2 offset_ratio 1.2]]
     check {[lindex [gelda::agree::error_of $records] 0] eq "v1"} "an error below one must count as much as above"
 }
+
+case minmax-before {
+    check {[gelda::size::before {1000 5 6} {1100 4 5}]} "less area must come first"
+    check {![gelda::size::before {1100 4 5} {1000 5 6}]} "more area must come later"
+    check {[gelda::size::before {1000 4 6} {1000 5 5}]} "at equal area, less gate area must come first"
+    check {![gelda::size::before {1000 5 5} {1000 4 6}]} "at equal area, more gate area must come later"
+    check {[gelda::size::before {1000 4 5} {1000 4 6}]} "then the smaller plate"
+    check {![gelda::size::before {1000 4 6} {1000 4 6}]} "equal keys are not before each other"
+}
+
+# The cell grows by the larger of the pair's and the array's growth: one case where the pair
+# needs more room, one where the plates do.
+case minmax-floorplan-growth {
+    set pair_wide [gelda::size::sizes $sized_context 2e-6 2 2e-6 6.5e-6]
+    set plates_wide [gelda::size::sizes $sized_context 0.5e-6 2 2e-6 8e-6]
+    foreach sizes [list $pair_wide $plates_wide] name {pair plates} {
+        set plan [gelda::floorplan::plan $sizes]
+        set pair_grow [expr {2 * [dict get $plan fingers] * ([dict get $plan length] + 0.29) + [dict get $plan length] - 6.16}]
+        set cap_grow [expr {2 * ([dict get $plan side] - 6.0)}]
+        set expected [expr {max(0.0, $pair_grow, $cap_grow)}]
+        check {abs([dict get $plan grow_x] - $expected) < 2e-3} "$name: grow_x [dict get $plan grow_x], expected $expected"
+        lassign [gelda::floorplan::outline $sizes] width height
+        check {abs($width - (45.04 + 2 * $expected)) < 4e-3} "$name: width $width"
+    }
+    set plan [gelda::floorplan::plan $pair_wide]
+    check {[dict get $plan grow_x] > 2 * (6.5 - 6.0) + 0.5} "the pair case must grow past the plates"
+    set plan [gelda::floorplan::plan $plates_wide]
+    check {[dict get $plan grow_x] == 4.0} "the plates case must grow by the plates"
+}
