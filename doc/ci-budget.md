@@ -1,25 +1,26 @@
 # CI budget
 
-CI has 100 CPU minutes for the finished project, so that a machine of two cores finishes within 60 minutes (Gelda design review, R11). `make test` runs the kit characterisation of both kits, the comparator's benches, its planted fault, `gelda prove` and our own tests.
+CI has 100 CPU minutes for the finished project, so that a machine of two cores finishes within 60 minutes (Gelda design review, R11). `make test` runs the kit characterisation of both kits, the agreement study's five variants, the comparator's benches, its planted faults, `gelda prove` and our own tests.
 
 ## Measured
 
-One `make test` from an empty build/ in a clean clone at commit a2f6592 on 23 December 2026, with an empty HOME, held to two cores with `taskset -c 0,1` and timed with `/usr/bin/time -v`, took 1,659 s of user and 26 s of system time (28.1 CPU minutes) and 14 min 43 s of wall time. Its exit status was 0. The wall seconds of each sign-off check come from the same run's report.
+`.ci/run` on a clean clone at commit 34badd6 on 23 December 2026, with an empty HOME, held to two cores with `taskset -c 0,1` and timed with `/usr/bin/time -v`, took 2,331 s of user and 42 s of system time (39.6 CPU minutes) and 23 min 52 s of wall time. Its exit status was 0. The seconds of each sign-off check and of each part of the kit characterisation come from the same run's log. The other steps were not timed on their own in this run, and their figures are from the earlier runs below.
 
 | step | command | wall, 2 cores |
 |---|---|---|
 | netlist and layout | `make build` | about 1 s |
-| own tests | `tclsh tests/run.tcl unit` | about 10 s |
-| kit tables, SKY130 | `gelda characterise sky130 -out build/sky130/tables` (8 workers) | 63 s |
-| kit tables, SG13G2 | `gelda characterise sg13g2 -out build/sg13g2/tables` (8 workers) | 34 s |
+| own tests | `tclsh tests/run.tcl unit` | about 10 s before the sizing tests, which add several searches |
+| kit tables, SKY130 | `gelda characterise sky130 -out build/sky130/tables` (8 workers) | 72 s over its five parts |
+| kit tables, SG13G2 | `gelda characterise sg13g2 -out build/sg13g2/tables` (8 workers) | 50 s over its five parts |
 | characterisation tests | `tclsh tests/run.tcl characterise` | about 23 s |
 | paired Monte Carlo | `gelda prove sky130` (40 seeds, staircase and offset bench each) | about 210 s |
-| sign-off, drc, lvs, pex | `signoff run signoff/stage1_sky130.toml` | 9 s |
-| sign-off, spec | offset at tt and ss_cold (40 samples each) and without mismatch at 4 corners, decision at 4 corners | 376 s |
-| sign-off, faults | quarter_pair: patched build and 40 samples at tt | 156 s |
-| extraction and own tests again | `signoff extract`, `tclsh tests/run.tcl unit agreement layout` | about 15 s |
+| agreement study | `make agreement`: five variants, each drc 5 or 6 s, lvs and pex 2 s, 40 samples at V4 48 to 60 s | about 6 min, the sum of its checks |
+| sign-off, drc, lvs, pex | `signoff run signoff/stage1_sky130.toml` | 7 s |
+| sign-off, spec | offset at tt and ss_cold (40 samples each) and without mismatch at 4 corners, decision at 4 corners | 377 s |
+| sign-off, faults | quarter_pair (patched build and 40 samples at tt), pelgrom_no_sqrt and best_as_worst (our commands in a copy) | 355 s |
+| extraction and own tests again | `signoff extract`, `tclsh tests/run.tcl unit agreement layout` | about 15 s before the sizing tests |
 
-The earlier run at commit c9546c8, before the kit tables, took 22.2 CPU minutes and 11 min 16 s on two cores. The same `make test` on all eight cores of this machine took 1,813 s of user time (4 min 22 s wall) at that commit. The difference is hyperthreads sharing cores, not more work, so the budget is taken from the two-core run.
+The run at commit a2f6592, before the sizing tool, took 28.1 CPU minutes and 14 min 43 s on two cores, and the one at c9546c8, before the kit tables, 22.2 CPU minutes and 11 min 16 s. The same `make test` on all eight cores of this machine took 1,813 s of user time (4 min 22 s wall) at c9546c8. The difference is hyperthreads sharing cores, not more work, so the budget is taken from the two-core runs.
 
 ## Kit characterisation
 
@@ -44,4 +45,4 @@ The comparator is signed off with capacitance only. With `parasitics = "rc"` on 
 
 ## Left for the rest of the project
 
-About 72 CPU minutes remain for the SKY130 stage, both kits' other blocks and benches, the SG13G2 comparator and the rest of the tool.
+About 60 CPU minutes remain for the SKY130 stage, both kits' other blocks and benches, the SG13G2 comparator and its agreement study, and the rest of the tool. The SG13G2 study will cost about as much as the SKY130 one, about 12 CPU minutes.
