@@ -12,9 +12,7 @@ proc gelda::agree::variants {kitname {path {}}} {
     if {![file exists $path]} {
         error "no variants file $path"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [gelda::batch::slurp $path] \n]
     set variants [dict create]
     foreach line $lines {
         set line [string trim $line]
@@ -98,13 +96,18 @@ proc gelda::agree::agrees {offset_ratio area_ratio} {
 }
 
 # The count of variants that agree, or a failure below the number needed.
+proc gelda::agree::agreeing {records} {
+    set count 0
+    foreach record $records {
+        incr count [dict get $record agrees]
+    }
+    return $count
+}
+
 proc gelda::agree::verdict {records} {
     variable tolerance
     variable needed
-    set agreeing 0
-    foreach record $records {
-        incr agreeing [dict get $record agrees]
-    }
+    set agreeing [agreeing $records]
     if {$agreeing < $needed} {
         error "agreement fails: $agreeing of [llength $records] variants agree within [expr {round($tolerance * 100)}] %, $needed needed"
     }
@@ -116,10 +119,7 @@ proc gelda::agree::read_sizes {path} {
     if {![file exists $path]} {
         error "no sizes $path; run 'make agreement' first"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {[catch {json::json2dict $text} sizes]} {
+    if {[catch {json::json2dict [gelda::batch::slurp $path]} sizes]} {
         error "$path is not JSON: $sizes"
     }
     foreach key {{pair finger_width} {pair length} {pair fingers} {pair units} {capacitor side} {capacitor units}} {
@@ -168,10 +168,7 @@ proc gelda::agree::run {kitname args} {
     set table [table $records]
     puts $table
     lassign [error_of $records] worst error
-    set agreeing 0
-    foreach record $records {
-        incr agreeing [dict get $record agrees]
-    }
+    set agreeing [agreeing $records]
     puts [format "%d of %d variants agree within %.0f %%; worst offset prediction error %.3f (%s)" \
         $agreeing [llength $records] [expr {$tolerance * 100}] $error $worst]
     set variants [dict create]

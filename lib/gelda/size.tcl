@@ -11,9 +11,7 @@ proc gelda::size::toml {path} {
     if {![file exists $path]} {
         error "specification $path not found"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [gelda::batch::slurp $path] \n]
     set tables {}
     set current {}
     set number 0
@@ -129,10 +127,7 @@ proc gelda::size::margin {path} {
         return [dict create error $default_error source "none measured yet"]
     }
     package require json
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {[catch {json::json2dict $text} record]} {
+    if {[catch {json::json2dict [gelda::batch::slurp $path]} record]} {
         error "agreement record $path is not JSON: $record"
     }
     if {![dict exists $record offset_error] || ![string is double -strict [dict get $record offset_error]]
@@ -359,7 +354,7 @@ proc gelda::size::offset {context corner sizes} {
 # current: the drains fall by the latch NMOS threshold, then drains and outputs together by the
 # PMOS threshold, the latch regenerates from the integrated difference to half the supply, and
 # the output stages follow.
-proc gelda::size::source_level {context corner sizes} {
+proc gelda::size::source_level {context corner sizes node} {
     set comparator [dict get $context comparator]
     set vdd [dict get [corner $context $corner] vdd]
     set tail [dict get $comparator tail]
@@ -368,7 +363,6 @@ proc gelda::size::source_level {context corner sizes} {
     set vcm [expr {[dict get $comparator vcm] * $vdd}]
     set width [pair_width $sizes]
     set length [dict get $sizes pair length]
-    set node [dict get [offset $context $corner $sizes] node]
     set droop 0.0
     for {set pass 0} {$pass < 4} {incr pass} {
         set gate [expr {$vcm - $droop}]
@@ -415,7 +409,8 @@ proc gelda::size::decision {context corner sizes {input {}}} {
     set vdd [dict get [corner $context $corner] vdd]
     set width [pair_width $sizes]
     set length [dict get $sizes pair length]
-    set source [source_level $context $corner $sizes]
+    set offset [offset $context $corner $sizes]
+    set source [source_level $context $corner $sizes [dict get $offset node]]
     set half [expr {[dict get $source current] / 2}]
     set latch_n [dict get $comparator latch_nmos]
     set latch_p [dict get $comparator latch_pmos]
@@ -457,7 +452,7 @@ proc gelda::size::decision {context corner sizes {input {}}} {
     set gm_p [expr {$half * [dict get [bias $context pfet $corner [dict get $latch_p width] \
         [dict get $latch_p length] $half $mid] gm_id]}]
     set tau [expr {$output / ($gm_n + $gm_p)}]
-    set alpha [dict get [offset $context $corner $sizes] alpha]
+    set alpha [dict get $offset alpha]
     set start [expr {$alpha * $gm_id * ($vtn + $vtp) * $input}]
     set regeneration [expr {$tau * log($mid / $start)}]
 
