@@ -84,14 +84,15 @@ unit:
 prove: build
 	./gelda prove $(KIT)
 
-test: build
+# make test starts with the target of a plain make on the clean tree, so CI runs the README's
+# first command before anything else writes into build/.
+test: all
 	tclsh tests/run.tcl unit
 	./gelda characterise sky130 -out build/sky130/tables
 	./gelda characterise sg13g2 -out build/sg13g2/tables
 	tclsh tests/run.tcl characterise
 	./gelda prove $(KIT)
 	$(MAKE) --no-print-directory agreement
-	signoff run signoff/stage1_$(KIT).toml
 	signoff extract signoff/stage1_$(KIT).toml $(CELLS)
 	tclsh tests/run.tcl unit agreement layout
 

@@ -23,7 +23,7 @@ case agreement-area-drawn {
     check {abs($predicted / $measured - 1) < 1e-3} "the floorplan and the layout differ in area"
 }
 
-# The study run by make test must give the record that the sizing reads.
+# The study run by make test must give the record that the sizing and the pelgrom_no_sqrt fault read.
 case agreement-study-record {
     package require json
     set committed [json::json2dict [gelda::batch::slurp design/sky130/agreement.json]]
@@ -36,6 +36,10 @@ case agreement-study-record {
             set old [dict get $record $key]
             set new [dict get $fresh variants $name $key]
             check {abs($new / $old - 1) <= 1e-3} "$name $key moved from $old to $new"
+        }
+        foreach part {pair capacitor} {
+            check {[dict get $record sizes $part] eq [dict get $fresh variants $name sizes $part]} \
+                "$name $part sizes moved from [dict get $record sizes $part] to [dict get $fresh variants $name sizes $part]"
         }
     }
 }

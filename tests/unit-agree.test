@@ -49,5 +49,74 @@ case unit-agree-sizes {
 }
 
 case unit-agree-variants-missing {
-    fails {gelda::agree::compare sky130 tests/cases} "no s*"
+    fails {gelda::agree::measured_folders sky130 tests/cases} "no sizes*"
+}
+
+# STUDY RECORD
+# The record in tests/cases is the study record of this commit's agreement run, so the tool's
+# predictions of its sizes must give its predicted figures again.
+case unit-agree-record {
+    set measured [gelda::agree::measured_record sky130 tests/cases/agree_record.json]
+    check {[dict keys $measured] eq {v1 v2 v3 v4 v5}} "variants [dict keys $measured]"
+    check {[dict get $measured v2 sigma] == 0.00136944} "v2 sigma [dict get $measured v2 sigma]"
+    check {[dict get $measured v1 sizes pair fingers] == 4} "v1 fingers"
+    package require json
+    set record [json::json2dict [gelda::batch::slurp tests/cases/agree_record.json]]
+    foreach result [gelda::agree::compare sky130 $measured] {
+        set name [dict get $result name]
+        foreach key {predicted_sigma predicted_area} {
+            set old [dict get $record variants $name $key]
+            check {abs([dict get $result $key] / $old - 1) <= 1e-5} \
+                "$name $key [dict get $result $key] against $old"
+        }
+    }
+}
+
+proc broken_record {name script} {
+    package require json
+    set record [json::json2dict [gelda::batch::slurp tests/cases/agree_record.json]]
+    set record [apply [list record "$script\nreturn \$record"] $record]
+    set objects {variants}
+    foreach variant [dict keys [dict get $record variants]] {
+        lappend objects variants/$variant variants/$variant/sizes variants/$variant/sizes/pair \
+            variants/$variant/sizes/capacitor
+    }
+    set path build/tests/agree_record_$name.json
+    gelda::size::save $path [gelda::size::json $record $objects]
+    return $path
+}
+
+case unit-agree-record-broken {
+    fails {gelda::agree::measured_record sky130 tests/cases/none.json} "no study record*"
+    fails {gelda::agree::measured_record sky130 tests/cases/size_agreement_garbled.json} "*is not JSON*"
+    fails {gelda::agree::measured_record sky130 [broken_record kit {dict set record kit nokit}]} \
+        "*not a study record of sky130"
+    fails {gelda::agree::measured_record sky130 [broken_record no_v5 {dict unset record variants v5}]} \
+        "*has no variants.v5.target"
+    fails {gelda::agree::measured_record sky130 [broken_record no_sigma {dict unset record variants v3 sigma}]} \
+        "*has no variants.v3.sigma"
+    fails {gelda::agree::measured_record sky130 [broken_record zero {dict set record variants v2 sigma 0}]} \
+        "variants.v2.sigma * not a positive number: '0'"
+    fails {gelda::agree::measured_record sky130 [broken_record negative {dict set record variants v4 area -1067.45}]} \
+        "variants.v4.area * not a positive number*"
+    fails {gelda::agree::measured_record sky130 [broken_record text {dict set record variants v1 sigma high}]} \
+        "variants.v1.sigma * not a positive number: 'high'"
+    fails {gelda::agree::measured_record sky130 [broken_record target {dict set record variants v3 target 0.0017}]} \
+        "*holds v3 for a target of 0.0017 V, the variants file for 0.0016 V"
+    fails {gelda::agree::measured_record sky130 [broken_record length {dict unset record variants v2 sizes pair length}]} \
+        "*has no pair.length"
+    fails {gelda::agree::measured_record sky130 [broken_record plates {dict unset record variants v5 sizes capacitor}]} \
+        "*has no capacitor.side"
+    fails {gelda::agree::measured_record sky130 [broken_record model {dict unset record variants v1 sizes pair model}]} \
+        "*has no pair.model"
+}
+
+case unit-agree-record-options {
+    file mkdir build/tests/same
+    file copy -force tests/cases/agree_record.json build/tests/same/agreement.json
+    fails {gelda::agree::run sky130 -record build/tests/same/agreement.json -out build/tests/same} \
+        "*would be overwritten*"
+    fails {gelda::agree::run sky130 -record tests/cases/agree_record.json -variants build/sky130/variants \
+        -out build/tests} "*exclude each other"
+    fails {gelda::agree::run sky130 -records tests/cases/agree_record.json} "unknown option '-records'*"
 }

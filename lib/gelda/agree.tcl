@@ -53,27 +53,73 @@ proc gelda::agree::prepare {kitname} {
     return $names
 }
 
+# MEASURED FIGURES
+# Each variant's target and sizes with the offset sigma and area that signoff measured at the
+# mismatch corner. make agreement copies signoff's table of each variant into the variant's
+# folder, because signoff's own folders stay out of the copies in which it plants faults.
+proc gelda::agree::measured_folders {kitname folder} {
+    set measured [dict create]
+    dict for {name target} [variants $kitname] {
+        set path [file join $folder $name]
+        set values [file join $path values.csv]
+        set sizes [read_sizes [file join $path sizes.json]]
+        dict set measured $name [dict create target $target sizes [dict filter $sizes key pair capacitor] \
+            sigma [expr {1e-3 * [gelda::prove::signoff_value $values offset_v4 layout]}] \
+            area [gelda::prove::signoff_value $values area layout]]
+    }
+    return $measured
+}
+
+# The same from a study record that gelda agree wrote, so that the comparison runs on a clone
+# where make agreement has not run.
+proc gelda::agree::measured_record {kitname path} {
+    package require json
+    if {![file exists $path]} {
+        error "no study record $path"
+    }
+    if {[catch {json::json2dict [gelda::batch::slurp $path]} record]} {
+        error "$path is not JSON: $record"
+    }
+    if {![dict exists $record kit] || [dict get $record kit] ne $kitname} {
+        error "$path is not a study record of $kitname"
+    }
+    set measured [dict create]
+    dict for {name target} [variants $kitname] {
+        foreach key {target sizes sigma area} {
+            if {![dict exists $record variants $name $key]} {
+                error "$path has no variants.$name.$key"
+            }
+        }
+        set entry [dict get $record variants $name]
+        foreach key {target sigma area} {
+            set value [dict get $entry $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "variants.$name.$key of $path is not a positive number: '$value'"
+            }
+        }
+        if {abs([dict get $entry target] / $target - 1) > 1e-6} {
+            error [format "%s holds %s for a target of %g V, the variants file for %g V" $path $name \
+                [dict get $entry target] $target]
+        }
+        set sizes [dict get $entry sizes]
+        complete $sizes "variants.$name.sizes of $path"
+        dict set measured $name [dict create target $target sizes $sizes \
+            sigma [dict get $entry sigma] area [dict get $entry area]]
+    }
+    return $measured
+}
+
 # COMPARISON
 # Each variant's sizes, as measured, are predicted again by the tool as it stands, at the
-# mismatch corner where signoff measured them. make agreement copies signoff's table of each
-# variant into the variant's folder, because signoff's own folders stay out of the copies in
-# which it plants faults. A variant agrees when both its offset sigma and
+# mismatch corner where signoff measured them. A variant agrees when both its offset sigma and
 # its area lie within the tolerance of the measured ones.
-proc gelda::agree::compare {kitname {variants {}}} {
-    variable tolerance
+proc gelda::agree::compare {kitname measured} {
     set context [gelda::size::context $kitname [file join tables $kitname]]
     set corner [dict get $context kit mismatch_corner]
     set records {}
-    if {$variants eq ""} {
-        set variants [file join build $kitname variants]
-    }
-    dict for {name target} [variants $kitname] {
-        set folder [file join $variants $name]
-        set sizes [read_sizes [file join $folder sizes.json]]
+    dict for {name entry} $measured {
+        dict with entry {}
         set predicted [gelda::size::predict $context $sizes]
-        set values [file join $folder values.csv]
-        set sigma [expr {1e-3 * [gelda::prove::signoff_value $values offset_v4 layout]}]
-        set area [gelda::prove::signoff_value $values area layout]
         set predicted_sigma [dict get $predicted offset_corners $corner sigma]
         set offset_ratio [expr {$predicted_sigma / $sigma}]
         set area_ratio [expr {[dict get $predicted area_um2] / $area}]
@@ -122,12 +168,17 @@ proc gelda::agree::read_sizes {path} {
     if {[catch {json::json2dict [gelda::batch::slurp $path]} sizes]} {
         error "$path is not JSON: $sizes"
     }
-    foreach key {{pair finger_width} {pair length} {pair fingers} {pair units} {capacitor side} {capacitor units}} {
-        if {![dict exists $sizes {*}$key]} {
-            error "$path has no [join $key .]"
+    complete $sizes $path
+    return $sizes
+}
+
+proc gelda::agree::complete {sizes where} {
+    foreach key {{pair finger_width} {pair length} {pair fingers} {pair units} {capacitor side}
+            {capacitor units} {pair model} {capacitor model}} {
+        if {[catch {dict exists $sizes {*}$key} found] || !$found} {
+            error "$where has no [join $key .]"
         }
     }
-    return $sizes
 }
 
 # The worst offset prediction error over the variants, either way.
@@ -160,11 +211,23 @@ proc gelda::agree::run {kitname args} {
     variable needed
     set options [dict merge [list -out [file join design $kitname] -variants [file join build $kitname variants]] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-out -variants}} {
-            error "unknown option '$key' (known: -out, -variants)"
+        if {$key ni {-out -variants -record}} {
+            error "unknown option '$key' (known: -out, -variants, -record)"
         }
     }
-    set records [compare $kitname [dict get $options -variants]]
+    set out [file join [dict get $options -out] agreement.json]
+    if {[dict exists $options -record]} {
+        if {[dict exists $args -variants]} {
+            error "-record and -variants exclude each other"
+        }
+        if {[file normalize [dict get $options -record]] eq [file normalize $out]} {
+            error "-record [dict get $options -record] would be overwritten by its own comparison"
+        }
+        set measured [measured_record $kitname [dict get $options -record]]
+    } else {
+        set measured [measured_folders $kitname [dict get $options -variants]]
+    }
+    set records [compare $kitname $measured]
     set table [table $records]
     puts $table
     lassign [error_of $records] worst error
@@ -173,13 +236,17 @@ proc gelda::agree::run {kitname args} {
         $agreeing [llength $records] [expr {$tolerance * 100}] $error $worst]
     set variants [dict create]
     foreach record $records {
-        dict set variants [dict get $record name] [dict filter $record key target predicted_sigma \
+        dict set variants [dict get $record name] [dict filter $record key target sizes predicted_sigma \
             sigma offset_ratio predicted_area area area_ratio agrees]
     }
     set record [dict create generated "[concat gelda agree $kitname $args]; do not edit" kit $kitname \
         offset_error $error worst $worst agreeing $agreeing variants $variants]
-    set objects [concat variants [lmap name [dict keys $variants] {string cat variants/ $name}]]
-    gelda::size::save [file join [dict get $options -out] agreement.json] [gelda::size::json $record $objects]
+    set objects {variants}
+    foreach name [dict keys $variants] {
+        lappend objects variants/$name variants/$name/sizes variants/$name/sizes/pair \
+            variants/$name/sizes/capacitor
+    }
+    gelda::size::save $out [gelda::size::json $record $objects]
     verdict $records
     return $records
 }
