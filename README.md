@@ -7,9 +7,11 @@ Gelda sizes the first stage of a two-stage piecewise-linear flash converter for 
 On a fresh machine of the project's kind, two commands do all the set-up:
 
     make        # builds every netlist and layout into build/ and signs off what exists
-    make test   # builds from source, runs our own tests, the Monte Carlo check and the whole sign-off
+    make test   # make, then the kit tables, our own tests, the Monte Carlo check and the agreement study
 
-`make test` ends with our tests' line `N passed, N failed`, and fails when any part fails. `.ci/run` installs what the tests use and then calls `make test`.
+`make` needs nothing but the clean clone. It ends with signoff's verdict, which is SIGNOFF OPEN with exit status 0 while signoff/pending holds rows, as it does now. SIGNOFF FAIL or SIGNOFF ERROR makes it fail. On a clean clone at commit 9b99454, with an empty HOME and held to two cores by `taskset -c 0,1`, `make` ended SIGNOFF OPEN with exit status 0 after 7 min 55 s of wall time and 12.2 CPU minutes (23 December 2026), most of it the comparator's benches and the three planted faults.
+
+`make test` starts with the same target as `make`, so CI runs the README's first command on the clean clone before anything else writes into build/. It ends with our tests' line `N passed, N failed`, and fails when any part fails. `.ci/run` installs what the tests use and then calls `make test`.
 
 ## Tools
 
@@ -25,18 +27,18 @@ The machine image carries these tools. Where one is missing, `.ci/run` installs 
 |---|---|
 | `make tables` | `gelda characterise sky130` and `gelda characterise sg13g2`, which rewrite the committed tables in tables/ |
 | `make size KIT=sky130` | `gelda size sky130`, which rewrites design/sky130/sizes.json and predicted.json and prints the budget split |
-| `make agreement KIT=sky130` | sizes, writes, draws and signs off the five variants of design/sky130/variants.txt, then `gelda agree sky130` prints predicted against measured offset and area, and fails unless four of five agree within 25 % |
+| `make agreement KIT=sky130` | sizes, writes, draws and signs off the five variants of design/sky130/variants.txt, then `gelda agree sky130` prints predicted against measured offset and area, and fails unless four of five agree within 25 %. `./gelda agree sky130` alone rewrites the committed study record, design/sky130/agreement.json, which holds each variant's sizes and measured figures, so that `gelda agree sky130 -record design/sky130/agreement.json -out FOLDER` compares them again without the study's build |
 | `make build KIT=sky130` | `gelda write sky130` where the sizes have changed, then xschem netlists into build/sky130/netlist and Magic GDS into build/sky130/gds |
 | `make signoff KIT=sky130` | `signoff run signoff/stage1_sky130.toml` |
 | `make prove KIT=sky130` | `gelda prove sky130`, the plain ngspice Monte Carlo of the comparator offset, by staircase and by the offset bench on the same draws |
 | `make extract KIT=sky130` | `signoff extract`, the extracted netlist that `gelda pairs sky130` and our layout tests read |
-| `make test` | all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets) |
+| `make test` | `make`, then all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets) |
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| design/sky130 | sizes.json and predicted.json from `gelda size`, the xschem schematic and symbol from `gelda write`, the agreement study's variants and its measured prediction error (agreement.json) |
+| design/sky130 | sizes.json and predicted.json from `gelda size`, the xschem schematic and symbol from `gelda write`, the agreement study's variants and its record (agreement.json: each variant's sizes, measured figures and the prediction error) |
 | layout/sky130 | Magic Tcl scripts that draw each cell from its sizes, and the floorplan rules that the sizing's area model shares |
 | benches/sky130 | ngspice benches that signoff runs, written by `gelda write` from lib/gelda/templates |
 | lib/gelda | the Tcl package behind `gelda` |

@@ -4,6 +4,8 @@ The sizing tool's offset and area predictions are held against five comparator v
 
 The targets are in design/sky130/variants.txt. They give pair gate areas from 4.7 to 57 um2 a side. With SI units inside the tool, dropping a square root in either reading moves every variant by a factor of more than 400 (tests/faults/pelgrom_no_sqrt.md), so the pelgrom_no_sqrt fault fails the comparison.
 
+The study record, design/sky130/agreement.json, is written by `gelda agree sky130` and holds each variant's sizes beside its measured sigma and area. The pelgrom_no_sqrt fault predicts those sizes again from the record (`gelda agree sky130 -record design/sky130/agreement.json`), so the sign-off of a plain `make` needs no run of the study. In `make test`, the case agreement-study-record holds a fresh study to the record: the same sizes, and sigmas and areas within 0.1 %.
+
 ## Results
 
 `make agreement KIT=sky130` at commit 5c5cda1 on 23 December 2026, the same run that `make test` made there:
