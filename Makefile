@@ -7,6 +7,7 @@ NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 SIZES := design/$(KIT)/sizes.json
 TEMPLATES := $(wildcard lib/gelda/templates/$(KIT)/*)
+SIZED := $(patsubst design/%/sizes.json,%,$(wildcard design/*/sizes.json))
 
 .PHONY: all build signoff test unit prove extract tables size agreement variant clean
 
@@ -91,6 +92,8 @@ test: all
 	./gelda characterise sky130 -out build/sky130/tables
 	./gelda characterise sg13g2 -out build/sg13g2/tables
 	tclsh tests/run.tcl characterise
+	for kit in $(SIZED); do ./gelda size $$kit -out build/$$kit/size || exit 1; done
+	tclsh tests/run.tcl size
 	./gelda prove $(KIT)
 	$(MAKE) --no-print-directory agreement
 	signoff extract signoff/stage1_$(KIT).toml $(CELLS)

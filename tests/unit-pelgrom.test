@@ -187,8 +187,12 @@ case unit-pelgrom-deck-least-width {
 
 case unit-pelgrom-deck-bad-counts {
     set kit [gelda::kit::load sky130]
-    fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 0 17} "*pair count*"
+    fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 0 17} "pair count must be a positive integer, got '0'"
+    fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 -3 17} "pair count must be a positive integer, got '-3'"
+    fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 1.5 17} "pair count must be a positive integer, got '1.5'"
+    fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 three 17} "pair count must be a positive integer, got 'three'"
     fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 3 0} "*seed*"
+    fails {gelda::pelgrom::deck $kit nfet probe 1e-6 2e-6 3 -17} "seed must be a positive integer, got '-17'"
     fails {gelda::pelgrom::deck $kit nmos probe 1e-6 2e-6 3 17} "*no transistor 'nmos'*"
 }
 
@@ -197,6 +201,28 @@ case unit-pelgrom-seeds-apart {
     set seeds [lmap job [dict keys $jobs] {dict get $jobs $job seed}]
     check {[llength [lsort -unique $seeds]] == [llength $seeds]} "two decks share a seed"
     check {[llength $seeds] == 2 * 9 * 4} "[llength $seeds] decks, expected 72"
+}
+
+# Each deck runs the width, length, seed and pair count that its job records.
+case unit-pelgrom-jobs-decks {
+    set kit [gelda::kit::load sky130]
+    set unit [dict get $kit length_unit]
+    set jobs [gelda::pelgrom::jobs $kit]
+    check {[dict size $jobs] == 2 * 9 * 4} "[dict size $jobs] decks, expected 72"
+    dict for {job facts} $jobs {
+        set text [dict get $facts text]
+        set seed none
+        regexp -line {^\.option seed=(\S+)$} $text -> seed
+        check {$seed eq [dict get $facts seed]} "$job runs seed $seed, records [dict get $facts seed]"
+        set instances [regexp -all -inline -line {^x\d+ d g 0 0 \S+ w=(\S+) l=(\S+) } $text]
+        check {[llength $instances] == 3 * 2 * $gelda::pelgrom::pairs} "$job has [expr {[llength $instances] / 3}] instances"
+        foreach {line width length} $instances {
+            check {abs($width * $unit / [dict get $facts width] - 1) < 1e-6} \
+                "$job runs W $width, records [dict get $facts width]"
+            check {abs($length * $unit / [dict get $facts length] - 1) < 1e-6} \
+                "$job runs L $length, records [dict get $facts length]"
+        }
+    }
 }
 
 case unit-pelgrom-unknown-kit {

@@ -80,6 +80,93 @@ case unit-size-offset-area {
     check {$ratio > 1.5 && $ratio < 2.6} "pair terms of 16 um2 and 64 um2 differ by $ratio"
 }
 
+# POINTS AGAINST A DIRECT OPERATING POINT
+# The tail carries LAT at its gate and half the supply at its drain.
+case unit-size-tail-current {
+    set tail [dict get $sized_context comparator tail]
+    set direct [gelda::gmid::operating_point [dict get $sized_context kit] [dict get $tail device] tt \
+        [dict get $tail length] 0.9 1.8 build/tests/size_tail]
+    set expected [expr {[dict get $tail width] * [dict get $direct id_w]}]
+    set current [gelda::size::tail_current $sized_context tt]
+    puts [format "      tail at tt: model %.1f uA, ngspice %.1f uA" [expr {$current * 1e6}] [expr {$expected * 1e6}]]
+    check {abs($current / $expected - 1) <= 0.01} "tail current $current A, ngspice $expected A"
+}
+
+# The gate node's parasitic is its wiring and the drains of both reset switches at VCM.
+case unit-size-gate-parasitic {
+    set comparator [dict get $sized_context comparator]
+    set vcm [expr {[dict get $comparator vcm] * 1.8}]
+    set junctions 0.0
+    dict for {device facts} [dict get $comparator reset] {
+        set direct [gelda::gmid::operating_point [dict get $sized_context kit] $device tt \
+            [dict get $facts length] $vcm 0.0 build/tests/size_reset_$device]
+        set junctions [expr {$junctions + [dict get $facts width] * [dict get $direct cdd_w]}]
+    }
+    set offset [gelda::size::offset $sized_context tt $drawn]
+    set modelled [expr {[dict get $offset parasitic] - [dict get $comparator wiring gate]}]
+    puts [format "      reset junctions at tt: model %.2f fF, ngspice %.2f fF" [expr {$modelled * 1e15}] \
+        [expr {$junctions * 1e15}]]
+    check {abs($modelled / $junctions - 1) <= 0.02} "junctions $modelled F, ngspice $junctions F"
+}
+
+# DECISION TIME SENSE
+# Less tail current must slow the comparator at every corner and more must speed it up,
+# whichever is evaluated first.
+case unit-size-decision-sense {
+    set width [dict get $sized_context comparator tail width]
+    foreach order {{0.5 1 2} {2 1 0.5}} {
+        set times [dict create]
+        foreach scale $order {
+            set context $sized_context
+            dict set context comparator tail width [expr {$scale * $width}]
+            foreach corner [gelda::size::corners $context] {
+                dict set times $corner $scale [dict get [gelda::size::decision $context $corner $drawn] time]
+            }
+        }
+        dict for {corner time} $times {
+            check {[dict get $time 0.5] > [dict get $time 1]} "$corner: half the tail is not slower"
+            check {[dict get $time 2] < [dict get $time 1]} "$corner: twice the tail is not faster"
+        }
+    }
+}
+
+# FRESH AGAINST COMMITTED
+case unit-size-differences {
+    set objects {pair}
+    set committed {kit sky130 target 1.0 pair {length 1e-6 fingers 2}}
+    check {[gelda::size::differences $committed $committed $objects 1e-5] eq {}} "a record differs from itself"
+    foreach {old new} {1.0 1.0000101 1.0000101 1.0} {
+        set fresh [dict replace $committed target $new]
+        set found [gelda::size::differences [dict replace $committed target $old] $fresh $objects 1e-5]
+        check {[llength $found] == 1 && [string match "target moved from *" [lindex $found 0]]} \
+            "$old to $new: $found"
+    }
+    foreach {old new} {1.0 1.0000099 1.0000099 1.0} {
+        set found [gelda::size::differences [dict replace $committed target $old] \
+            [dict replace $committed target $new] $objects 1e-5]
+        check {$found eq {}} "$old to $new is within the tolerance: $found"
+    }
+    set fresh $committed
+    dict set fresh pair fingers 3
+    check {[gelda::size::differences $committed $fresh $objects 1e-5] eq {{pair/fingers moved from 2 to 3}}} \
+        "nested number not compared"
+    check {[gelda::size::differences $committed [dict remove $committed target] $objects 1e-5] eq {{target is missing}}} \
+        "missing key not found"
+    check {[gelda::size::differences [dict remove $committed target] $committed $objects 1e-5] eq {{target is new}}} \
+        "new key not found"
+    check {[gelda::size::differences $committed [dict replace $committed kit nokit] $objects 1e-5] eq {{kit was 'sky130', is 'nokit'}}} \
+        "text not compared"
+    check {[gelda::size::differences $committed [dict replace $committed target high] $objects 1e-5] eq {{target was '1.0', is 'high'}}} \
+        "a number against text not found"
+}
+
+case unit-size-json-record {
+    check {[dict get [gelda::batch::json design/sky130/sizes.json sizes] kit] eq "sky130"} "sizes.json not read"
+    fails {gelda::batch::json build/sky130/size/none.json "fresh record"} "no fresh record build/sky130/size/none.json"
+    fails {gelda::batch::json tests/cases/size_agreement_garbled.json record} "record * is not JSON"
+    fails {gelda::batch::json tests/cases/json_array.json record} "record * is not JSON"
+}
+
 # SEARCH LIMITS
 # The search's width is the least that meets the target: one finger grid step narrower fails.
 case unit-size-search-tight {

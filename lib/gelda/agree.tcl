@@ -73,13 +73,7 @@ proc gelda::agree::measured_folders {kitname folder} {
 # The same from a study record that gelda agree wrote, so that the comparison runs on a clone
 # where make agreement has not run.
 proc gelda::agree::measured_record {kitname path} {
-    package require json
-    if {![file exists $path]} {
-        error "no study record $path"
-    }
-    if {[catch {json::json2dict [gelda::batch::slurp $path]} record]} {
-        error "$path is not JSON: $record"
-    }
+    set record [gelda::batch::json $path "study record"]
     if {![dict exists $record kit] || [dict get $record kit] ne $kitname} {
         error "$path is not a study record of $kitname"
     }
@@ -161,13 +155,10 @@ proc gelda::agree::verdict {records} {
 }
 
 proc gelda::agree::read_sizes {path} {
-    package require json
     if {![file exists $path]} {
         error "no sizes $path; run 'make agreement' first"
     }
-    if {[catch {json::json2dict [gelda::batch::slurp $path]} sizes]} {
-        error "$path is not JSON: $sizes"
-    }
+    set sizes [gelda::batch::json $path sizes]
     complete $sizes $path
     return $sizes
 }
@@ -253,13 +244,7 @@ proc gelda::agree::run {kitname args} {
 
 # A figure of a signoff report, such as gelda_comp.area_um2.
 proc gelda::agree::figure {path name} {
-    package require json
-    if {![file exists $path]} {
-        error "no signoff report $path"
-    }
-    if {[catch {json::json2dict [gelda::batch::slurp $path]} report]} {
-        error "$path is not JSON: $report"
-    }
+    set report [gelda::batch::json $path "signoff report"]
     if {![dict exists $report figures $name]} {
         error "$path has no figure $name"
     }

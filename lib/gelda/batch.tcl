@@ -106,6 +106,21 @@ proc gelda::batch::slurp {path} {
     return $text
 }
 
+# JSON RECORDS
+# A JSON object as a dict. what names the file in the messages.
+proc gelda::batch::json {path what} {
+    package require json
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set text [slurp $path]
+    if {[string index [string trimleft $text] 0] ne "\{" || ![json::validate $text]
+            || [catch {json::json2dict $text} value]} {
+        error "$what $path is not JSON"
+    }
+    return $value
+}
+
 # DATA COLUMNS
 # wrdata with wr_singlescale writes the scale and then each vector. Returns one list a row and
 # fails on a short, non-numeric or empty table.

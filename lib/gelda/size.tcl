@@ -126,10 +126,7 @@ proc gelda::size::margin {path} {
     if {![file exists $path]} {
         return [dict create error $default_error source "none measured yet"]
     }
-    package require json
-    if {[catch {json::json2dict [gelda::batch::slurp $path]} record]} {
-        error "agreement record $path is not JSON: $record"
-    }
+    set record [gelda::batch::json $path "agreement record"]
     if {![dict exists $record offset_error] || ![string is double -strict [dict get $record offset_error]]
             || [dict get $record offset_error] < 0} {
         error "agreement record $path has no offset_error"
@@ -714,6 +711,42 @@ proc gelda::size::save {path text} {
     file rename -force $path.new $path
 }
 
+# Where a fresh record of the sizing departs from the committed one: a key on one side only,
+# another text, or numbers further apart than the relative tolerance. objects names the keys
+# that hold records, as in json.
+proc gelda::size::differences {committed fresh objects tolerance {path ""}} {
+    set found {}
+    foreach key [lsort -unique [concat [dict keys $committed] [dict keys $fresh]]] {
+        set where [string trimleft $path/$key /]
+        if {![dict exists $fresh $key]} {
+            lappend found "$where is missing"
+            continue
+        }
+        if {![dict exists $committed $key]} {
+            lappend found "$where is new"
+            continue
+        }
+        set old [dict get $committed $key]
+        set new [dict get $fresh $key]
+        if {$where in $objects} {
+            lappend found {*}[differences $old $new $objects $tolerance $where]
+        } elseif {[string is double -strict $old] && [string is double -strict $new]} {
+            if {abs($new - $old) > $tolerance * max(abs($old), abs($new))} {
+                lappend found "$where moved from $old to $new"
+            }
+        } elseif {$old ne $new} {
+            lappend found "$where was '$old', is '$new'"
+        }
+    }
+    return $found
+}
+
+# The keys of predicted.json that hold records.
+proc gelda::size::predicted_objects {corners} {
+    return [concat {offset_sigma offset_corners decision_corners} \
+        [lmap corner $corners {string cat offset_corners/ $corner}]]
+}
+
 # PREDICTIONS
 # Every figure the sizes give: offset at each corner and break, decision time at each corner,
 # and the floorplan's outline.
@@ -806,6 +839,6 @@ proc gelda::size::run {kitname args} {
         cell [dict get $context comparator cell]]
     save [file join $out sizes.json] [json [dict merge $header $sizes] {pair capacitor}]
     set record [dict merge $header [dict create target $target] $predicted]
-    save [file join $out predicted.json] [json $record [concat {offset_sigma offset_corners decision_corners} [lmap corner [corners $context] {string cat offset_corners/ $corner}]]]
+    save [file join $out predicted.json] [json $record [predicted_objects [corners $context]]]
     return [dict create sizes $sizes predicted $predicted target $target]
 }

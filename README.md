@@ -32,7 +32,7 @@ The machine image carries these tools. Where one is missing, `.ci/run` installs 
 | `make signoff KIT=sky130` | `signoff run signoff/stage1_sky130.toml` |
 | `make prove KIT=sky130` | `gelda prove sky130`, the plain ngspice Monte Carlo of the comparator offset, by staircase and by the offset bench on the same draws |
 | `make extract KIT=sky130` | `signoff extract`, the extracted netlist that `gelda pairs sky130` and our layout tests read |
-| `make test` | `make`, then all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets) |
+| `make test` | `make`, then all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones, a fresh `gelda size` of each sized kit written into build/KIT/size and compared with the committed sizes and predictions, and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets) |
 
 ## Layout of the repository
 

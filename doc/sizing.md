@@ -53,6 +53,10 @@ For each pair length and plate side of the search, the tool bisects the total pa
 
 The offset is worst at ff_hot, where gm/ID and the MIM plates are lowest. The tables' Pelgrom coefficients are those of tt at every corner.
 
+## Tests of the model
+
+`make test` sizes the comparator again into build/sky130/size and holds sizes.json and predicted.json to the committed ones within 1e-5 (tests/size-fresh.test), so every change of the sizing shows. The unit group checks single points of the model against a direct ngspice operating point at tt. In its run of 23 December 2026 the tail current was 220.3 uA against 220.0 uA from ngspice, and the reset switches' junctions on the gate node 4.59 fF against 4.59 fF. It also checks that half the tail width slows the predicted decision at every corner and twice the width speeds it up, and that each Pelgrom deck runs the width, length and seed its job records.
+
 ## Against measurement
 
 - Offset and area: the agreement study (doc/agreement.md) measured the predictions 4 to 12 % low on five variants, and the area exactly.
