@@ -203,7 +203,7 @@ case unit-pelgrom-seeds-apart {
     check {[llength $seeds] == 2 * 9 * 4} "[llength $seeds] decks, expected 72"
 }
 
-# Each deck runs the width, length, seed and pair count that its job records.
+# Each deck runs the width, length and seed that its job records, with the Pelgrom part's count of pairs.
 case unit-pelgrom-jobs-decks {
     set kit [gelda::kit::load sky130]
     set unit [dict get $kit length_unit]
