@@ -20,7 +20,7 @@ CI has 100 CPU minutes for the finished project, so that a machine of two cores 
 | sign-off, faults | quarter_pair (patched build and 40 samples at tt), pelgrom_no_sqrt and best_as_worst (our commands in a copy) | 355 s |
 | extraction and own tests again | `signoff extract`, `tclsh tests/run.tcl unit agreement layout` | about 15 s before the sizing tests |
 
-`.ci/run` on a clean clone at commit f3ae16e, with the fresh sizing and the new unit tests, run the same way with an empty HOME and two cores, took 1,608 s of user and 51 s of system time (27.7 CPU minutes) and 16 min 15 s of wall time, with exit status 0. The fresh `gelda size sky130` and its comparison add about 2 s, and the unit group's three direct operating points about 3 s. The run is shorter than the one above with more work, so the machine's speed moves these figures by about a third, and the budget keeps the larger one.
+`.ci/run` on a clean clone at commit f3ae16e, with the fresh sizing and the new unit tests, run the same way with an empty HOME and two cores, took 1,608 s of user and 51 s of system time (27.7 CPU minutes) and 16 min 15 s of wall time, with exit status 0. Timed alone after that run, the fresh `gelda size sky130` took 1.1 s of wall time, its comparison (`tclsh tests/run.tcl size`) 0.1 s, and the unit group's three direct operating points 0.7 s. The run is shorter than the one above with more work, so the machine's speed moves these figures by about a third, and the budget keeps the larger one.
 
 Since commit 9b99454, `make test` starts with the target of a plain `make`, the build and the sign-off, and runs the kit tables, the tests and the agreement study after it. The work is the same as before. `make` alone on a clean clone at 9b99454, held to two cores with an empty HOME, took 721 s of user and 13 s of system time (12.2 CPU minutes) and 7 min 55 s of wall time, of which the faults took 214 s. That is the sign-off's share of the run above.
 
