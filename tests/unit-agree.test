@@ -76,13 +76,9 @@ proc broken_record {name script} {
     package require json
     set record [json::json2dict [gelda::batch::slurp tests/cases/agree_record.json]]
     set record [apply [list record "$script\nreturn \$record"] $record]
-    set objects {variants}
-    foreach variant [dict keys [dict get $record variants]] {
-        lappend objects variants/$variant variants/$variant/sizes variants/$variant/sizes/pair \
-            variants/$variant/sizes/capacitor
-    }
     set path build/tests/agree_record_$name.json
-    gelda::size::save $path [gelda::size::json $record $objects]
+    gelda::size::save $path [gelda::size::json $record \
+        [gelda::agree::record_objects [dict keys [dict get $record variants]]]]
     return $path
 }
 

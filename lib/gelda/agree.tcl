@@ -232,14 +232,19 @@ proc gelda::agree::run {kitname args} {
     }
     set record [dict create generated "[concat gelda agree $kitname $args]; do not edit" kit $kitname \
         offset_error $error worst $worst agreeing $agreeing variants $variants]
+    gelda::size::save $out [gelda::size::json $record [record_objects [dict keys $variants]]]
+    verdict $records
+    return $records
+}
+
+# The keys of a study record that hold records, for gelda::size::json.
+proc gelda::agree::record_objects {names} {
     set objects {variants}
-    foreach name [dict keys $variants] {
+    foreach name $names {
         lappend objects variants/$name variants/$name/sizes variants/$name/sizes/pair \
             variants/$name/sizes/capacitor
     }
-    gelda::size::save $out [gelda::size::json $record $objects]
-    verdict $records
-    return $records
+    return $objects
 }
 
 # A figure of a signoff report, such as gelda_comp.area_um2.
