@@ -1,6 +1,6 @@
 KIT ?= sky130
 PDK_ROOT ?= /opt/pdk
-CELLS := gelda_comp
+CELLS := gelda_comp ladder mux
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
@@ -21,8 +21,11 @@ build: $(NETLISTS) $(LAYOUTS)
 size:
 	./gelda size $(KIT)
 
-design/$(KIT)/gelda_comp.sch design/$(KIT)/gelda_comp.sym benches/$(KIT)/offset.spice \
-benches/$(KIT)/agreement_offset.spice benches/$(KIT)/decision.spice &: $(SIZES) $(TEMPLATES) lib/gelda/write.tcl
+WRITTEN := $(foreach cell,$(CELLS),design/$(KIT)/$(cell).sch design/$(KIT)/$(cell).sym) \
+  benches/$(KIT)/offset.spice benches/$(KIT)/agreement_offset.spice benches/$(KIT)/decision.spice \
+  benches/$(KIT)/mux.spice
+
+$(WRITTEN) &: $(SIZES) $(TEMPLATES) lib/gelda/write.tcl lib/gelda/schematic_ladder.tcl lib/gelda/schematic_mux.tcl
 	./gelda write $(KIT)
 
 # NETLISTS

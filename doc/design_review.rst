@@ -4,7 +4,9 @@ Design review table
 The plan of the stage went through reviews before and during design. The first, of twelve
 findings (R1 to R12), is kept with the plan as the Gelda design review. The second added four
 cases (S1 to S4). The review of the first SKY130 comparator added R13 to R17, from runs on its
-extracted layout, and the kit characterisation added R18. Each row below names the finding, the
+extracted layout, and the kit characterisation added R18. R23 and R30, from the later reviews of
+the sized comparator and of the time line, came with the ladder and mux; the other findings of
+those reviews are added with the work that closes them. Each row below names the finding, the
 fix the project carries and where it is checked. Status is one of: built and checked, built, or
 not built yet (with the pending row).
 
@@ -23,7 +25,9 @@ not built yet (with the pending row).
    * - R2
      - settling ignores the coupling of the two loads through the ladder
      - settling predicted from the full RC network over all 56 ordered steps
-     - settle rows, tool test of the 7 to 2 step; not built yet
+     - the tool's model (lib/gelda/settle.tcl) reproduces R23's table within 0.08 % and its 7 to
+       2 step on the written ladder and mux is 1.3 % off ngspice (tests/size-settle.test); built and
+       checked. Settle rows; stage not built yet
    * - R3
      - no input pair conducts at V3 on SKY130 at ss, -40 C, 1.62 V
      - sampled capacitive input, gates reset to VCM near mid-supply
@@ -41,17 +45,23 @@ not built yet (with the pending row).
      - the tool sizes RT with the model card's coefficients; fast corner ff, 1.98 V, 100 C
      - card and ngspice coefficients side by side in tables/sky130/resistor.csv, the card's
        scaling against plain resistors carrying its coefficients (tests/characterise-resistor.test,
-       within 1e-5); built and checked. Supply row at ff_hot; not built yet
+       within 1e-5); built and checked. The ladder's RT spread is 1.899 with the card's coefficients
+       and 1.353 as ngspice simulates it, and `gelda size` prints the fast-corner current both ways
+       (doc/ladder-mux.md). Supply row at ff_hot; not built yet
    * - R7
      - unequal head share makes the taps drift with temperature
      - every segment from strips of at least two squares, heads in equal share
-     - threshold rows at both temperature ends; not built yet
+     - the sized ladder's strips lie within 10 % of one length, and its taps drift 0.011 mV over
+       -40 to 100 C on both passive corners with the card's coefficients; the tool's taps agree with
+       fixed resistors carrying those coefficients in ngspice (tests/characterise-ladder.test);
+       built and checked. Threshold rows; stage not built yet
    * - R8
      - SKY130 transmission gates are open for 0.8 V to 1.0 V at ss, -40 C
      - LVT transmission gates with bodies on the rails (2.1 and 4.4 kOhm at 0.8 and 0.9 V, W = 5 um); see S1 for why not body-tied gates
      - offset rows at every threshold, doc/comparator.md; built in the comparator. Switch
        tables of both kits over 0 to FS at four corners, bodies on the rails and tied, one point
-       against ngspice (doc/characterisation.md); built and checked
+       against ngspice (doc/characterisation.md); built and checked. The mux's gates are sized
+       over 0 to FS at ss_cold from the table, with their junctions (doc/ladder-mux.md); built
    * - R9
      - pelgrom_no_sqrt can pass the agreement test
      - SI units inside the tool, variant targets chosen to expose either reading
@@ -75,7 +85,8 @@ not built yet (with the pending row).
    * - S1
      - a body-tied switch that is off conducts through its well diode into its tap
      - no well tied to a tap while its switch is off; the comparator uses rail-tied LVT gates (an off body-tied NMOS passed 14.8 uA at tt and 293 uA at ff, 100 C)
-     - own row isolation_tap in the SKY130 configuration; comparator built, mux not built yet
+     - own row isolation_tap in the SKY130 configuration; comparator and mux built with every
+       body on a rail, stage bench not built yet
    * - S2
      - the two comparator sides sample VCM at different times while the references move VCM
      - to be closed in the stage: the VCM source must hold the reference-side sampling error within the 0.5 mV kickback line; the comparator has separate TRK and REFT, so both gates can also be released together
@@ -127,3 +138,16 @@ not built yet (with the pending row).
        sg13g2)
      - none yet; the SG13G2 mux must be sized against the peak or use tied bodies
      - switch tables of SG13G2; not built yet (unbuilt:sg13g2:mux)
+   * - R23
+     - on SKY130 the 1 pF settling and the supply row cannot both hold while the muxes close 50 ns
+       after the edge
+     - the tool prints the largest RT that settles over T_close and R_mux with the fast-corner
+       current both ways, and sizes the mux and ladder at T_close = 20 ns; R23's 1 kOhm with 80 fF
+       of junction on each load does not exist in this kit (the least path within 80 fF is 4.5 kOhm)
+     - `gelda size sky130` (doc/ladder-mux.md): at 20 ns the ladder draws 87 uA at ff_hot on
+       signoff's models and 123 uA with the card's; supply and supply_card rows; not built yet
+   * - R30
+     - opening a mux switch kicks the held bound by 13 to 18 mV
+     - half-size dummies on the load side of every 4:1 switch, driven by the complements
+     - own rows mux_hold_vl and mux_hold_vh of the mux bench at every corner, -0.61 to +0.54 mV on the
+       extracted cell (doc/ladder-mux.md); built and checked

@@ -70,3 +70,89 @@ foreach switch_kit {sky130 sg13g2} {
         puts "      $switch_kit $corner, vin $vin V: [join $report {; }]"
     }
 }
+
+# MUX SWITCH AGAINST NGSPICE
+# The 4:1 switch that gelda::mux::path picks for a 1 kOhm path on SKY130 at ss_cold, with the
+# load limit lifted, because no path below about 4.5 kOhm keeps its load within 80 fF. Decks of
+# their own repeat the finger instances with bodies on the rails.
+#   on-resistance at 0.9 V, the tap half a millivolt above and the load half below, against
+#   gelda::mux::resistance within 2 %
+#   the capacitance of one end off (the other end held) and of both ends on, from the charge
+#   that a 10 mV step drawn over 1 ns puts on the node in a transient, against the table at the
+#   midpoint of the step within 5 %
+set mux_tolerances {resistance 0.02 capacitance 0.05}
+
+proc mux_fingers {kit gate prefix ends state} {
+    set lines {}
+    foreach name {nfet pfet} key {nwidth pwidth} {
+        set device [dict get $kit switches $name]
+        set gates [expr {$state eq "on" ? {nfet vdd pfet 0} : {nfet 0 pfet vdd}}]
+        set bulk [expr {$name eq "nfet" ? 0 : "vdd"}]
+        for {set finger 0} {$finger < [dict get $gate fingers]} {incr finger} {
+            lappend lines "x$prefix$name$finger [lindex $ends 0] [dict get $gates $name] [lindex $ends 1] $bulk [dict get $device model] [gelda::kit::size $kit [dict get $gate $key] [dict get $device length]] [gelda::kit::geometry $kit [dict get $gate $key]]"
+        }
+    }
+    return $lines
+}
+
+case characterise-switch-mux-sky130 {
+    set kit [gelda::kit::load sky130]
+    set path tables/sky130/switch.csv
+    set corner ss_cold
+    set facts [gelda::kit::corner $kit $corner]
+    set gate [dict get [gelda::mux::path $kit $path 1000 -limit 1] bound]
+    set head [list [gelda::kit::corner_models $kit $corner] ".temp [dict get $facts temp]" \
+        ".options reltol=1e-5 vntol=1e-9" "vdd vdd 0 [dict get $facts vdd]"]
+
+    # On-resistance deck
+    set lines [concat [list "* mux switch on-resistance at $corner, vin 0.9"] $head \
+        [list "vt t 0 0.9005" "vl l 0 0.8995"] [mux_fingers $kit $gate r {t l} on] \
+        [list .control "set num_threads=1" op "let r = 1e-3 / i(vl)" "print r" .endc .end]]
+    set jobs [dict create mux_resistance [join $lines \n]\n]
+
+    # Capacitance deck
+    set lines [concat [list "* mux switch capacitance at $corner"] $head]
+    set control {}
+    set cases {}
+    foreach state {off on} {
+        foreach level {0.5 0.9} {
+            set name c[llength $cases]
+            set high [expr {$level + 0.01}]
+            lappend lines "vs$name s$name 0 pwl(0 $level 1n $level 2n $high 30n $high)"
+            if {$state eq "off"} {
+                lappend lines "vh$name h$name 0 $level"
+                lappend lines {*}[mux_fingers $kit $gate $name [list h$name s$name] off]
+            } else {
+                lappend lines {*}[mux_fingers $kit $gate $name [list s$name s$name] on]
+            }
+            lappend control "meas tran q$name integ i(vs$name) from=0 to=30n" "let $name = -q$name / 0.01" "print $name"
+            lappend cases $name [list $state $level]
+        }
+    }
+    lappend lines .control "set num_threads=1" "tran 0.01n 30n" {*}$control .endc .end
+    dict set jobs mux_capacitance [join $lines \n]\n
+
+    set results [gelda::batch::run $kit [file join build sky130 characterise-test mux] $jobs 1]
+    dict for {name record} $results {
+        check {![regexp {stepping|Transient op} [dict get $record log]]} "$name needed convergence aids"
+    }
+    set report {}
+    set direct [dict get [gelda::spice::figures [dict get $results mux_resistance log] r] r]
+    set table [gelda::mux::resistance $path $gate 0.9 $corner]
+    set deviation [expr {$table / $direct - 1}]
+    lappend report [format "R at 0.9 V: table %.1f, ngspice %.1f Ohm (%+.2f %%)" $table $direct [expr {100 * $deviation}]]
+    check {abs($deviation) <= [dict get $mux_tolerances resistance]} [join $report {; }]
+
+    set figures [gelda::spice::figures [dict get $results mux_capacitance log] [dict keys $cases]]
+    foreach {name record} $cases {
+        lassign $record state level
+        set ends [expr {$state eq "on" ? 2 : 1}]
+        set table [expr {$ends * [gelda::mux::junction $path $gate $state [expr {$level + 0.005}] $corner]}]
+        set measured [dict get $figures $name]
+        set deviation [expr {$table / $measured - 1}]
+        lappend report [format "%s at %.1f V: table %.2f, ngspice %.2f fF (%+.2f %%)" $state $level \
+            [expr {$table * 1e15}] [expr {$measured * 1e15}] [expr {100 * $deviation}]]
+        check {$measured > 0 && abs($deviation) <= [dict get $mux_tolerances capacitance]} [join $report {; }]
+    }
+    puts "      [dict get $gate fingers] x [format %g [expr {[dict get $gate nwidth] * 1e6}]] um: [join $report {; }]"
+}

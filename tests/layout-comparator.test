@@ -17,3 +17,10 @@ case layout-pairs-gelda_comp {
         }
     }
 }
+
+case layout-check-gelda_comp {
+    set code [catch {exec python3 checks/layout.py build/sky130/gds/gelda_comp.gds \
+        --pair ga gb --capacitor-pair ga gb 2>@1} output]
+    puts "      [string map [list \n "\n      "] $output]"
+    check {$code == 0} "the input pair or the input capacitors are off centre by more than one grid step"
+}

@@ -167,6 +167,26 @@ case unit-size-json-record {
     fails {gelda::batch::json tests/cases/json_array.json record} "record * is not JSON"
 }
 
+# Lists in a record: numbers under PATH[] and objects under PATH[{}], both read back alike, and
+# an item that moves or a list that shortens is named with its index.
+case unit-size-json-lists {
+    set record [dict create kit sky130 breaks {0.19509 0.38268} ladder [dict create width 1.41e-6 \
+        segments [list [dict create strips 2 length 6.5e-6] [dict create strips 3 length 7.1e-6]]]]
+    set objects {ladder {ladder/segments[{}]} {breaks[]}}
+    set back [::json::json2dict [gelda::size::json $record $objects]]
+    check {[gelda::size::differences $record $back $objects 1e-6] eq {}} "a record with lists does not read back"
+    check {[llength [dict get $back ladder segments]] == 2} "the list of objects was not written as a list"
+    set moved [dict replace $back ladder [dict replace [dict get $back ladder] segments \
+        [list [dict create strips 2 length 6.5e-6] [dict create strips 4 length 7.1e-6]]]]
+    check {[gelda::size::differences $back $moved $objects 1e-6] eq {{ladder/segments[1]/strips moved from 3 to 4}}} \
+        "a moved item is not named by its index"
+    check {[gelda::size::differences $back [dict replace $back breaks 0.19509] $objects 1e-6] eq {{breaks has 1 items, not 2}}} \
+        "a shorter list is not found"
+    check {[gelda::size::differences $back [dict replace $back breaks {0.19509 0.4}] $objects 1e-6] eq {{breaks[1] moved from 0.38268 to 0.4}}} \
+        "a moved number is not named by its index"
+    check {[gelda::size::json [dict create breaks {}] {{breaks[]}}] eq "\{\n  \"breaks\": \[\]\n\}"} "an empty list is not written as one"
+}
+
 # SEARCH LIMITS
 # The search's width is the least that meets the target: one finger grid step narrower fails.
 case unit-size-search-tight {
@@ -212,7 +232,7 @@ case unit-size-options {
 
 case unit-size-run {
     file delete -force build/tests/size/run
-    set result [gelda::size::run sky130 -target 1.5e-3 -out build/tests/size/run]
+    set result [gelda::size::run sky130 -target 1.5e-3 -out build/tests/size/run -stage no]
     package require json
     set sizes [json::json2dict [gelda::batch::slurp build/tests/size/run/sizes.json]]
     set predicted [json::json2dict [gelda::batch::slurp build/tests/size/run/predicted.json]]
@@ -222,4 +242,35 @@ case unit-size-run {
         check {[dict get $predicted offset_sigma v$index] <= 1.5e-3} "V$index predicted above the target"
     }
     check {[dict get $predicted area_um2] > 100 && [dict get $predicted area_um2] < 1e5} "area not in um2"
+    check {![dict exists $sizes ladder] && ![dict exists $predicted stage]} "-stage no sized the ladder"
+    fails {gelda::size::run sky130 -target 1.5e-3 -out build/tests/size/run -stage maybe} "-stage must be yes or no, not 'maybe'"
+}
+
+# STAGE
+# The mux of greatest RT wins unless another within 1 % of it is smaller.
+case unit-size-choose-mux {
+    set fast {name fast rt 15.5e3 area 3e-11}
+    set near {name near rt 15.345e3 area 2e-11}
+    set past {name past rt 15.3449e3 area 1e-11}
+    check {[dict get [gelda::size::choose_mux [list $fast $near]] name] eq "near"} "the smaller mux at 99 % lost"
+    check {[dict get [gelda::size::choose_mux [list $near $fast]] name] eq "near"} "the smaller mux at 99 % lost in the other order"
+    check {[dict get [gelda::size::choose_mux [list $fast $past]] name] eq "fast"} "a mux just past 1 % of the best won"
+    check {[dict get [gelda::size::choose_mux [list $past $fast]] name] eq "fast"} "a mux just past 1 % of the best won in the other order"
+    fails {gelda::size::choose_mux {}} "no mux candidate meets any path target"
+    fails {gelda::size::choose_mux [list $fast {name bad rt none area 1e-11}]} "mux candidate has no positive rt*"
+    fails {gelda::size::choose_mux [list {name bad rt 1e4}]} "mux candidate has no positive area*"
+}
+
+# Taps 0 and 4 of VL and taps 4 and 8 of VH come through an extender, the rest through a selector.
+case unit-size-stage-network {
+    set record {settle {{1000 1e-13} {2000 2e-13}} nodes {extender {capacitance 3e-13}}}
+    set stage [gelda::size::stage_network {0.2 0.2 0.1 0.1 0.1 0.1 0.1 0.1} 1.0 1e4 {1 2 3 4 5 6 7} 1e-12 $record]
+    foreach path {VL0 VL4 VH4 VH8} {
+        check {[dict get $stage paths $path] eq {{1000 3e-13} {2000 2e-13}}} "$path does not come through an extender"
+    }
+    foreach path {VL1 VL2 VL3 VL5 VL6 VL7 VH1 VH2 VH3 VH5 VH6 VH7} {
+        check {[dict get $stage paths $path] eq {{1000 1e-13} {2000 2e-13}}} "$path does not come through a selector"
+    }
+    check {[dict size [dict get $stage paths]] == 16} "[dict size [dict get $stage paths]] paths, not 16"
+    gelda::settle::check_stage $stage
 }

@@ -201,3 +201,153 @@ case unit-switch-deck {
     check {[regexp -line {^vdd vdd 0 1.62$} $text] && [regexp -line {^\.temp -40$} $text]} "corner"
     check {[regexp -line {^dc vm 0 1.0 0.01$} $text]} "sweep"
 }
+
+# CAPACITANCE LOOKUP
+# switch_good.csv with made-up capacitance columns, each a base per metre times (1 + vin), the
+# same at every width, corner and body, so that every lookup is exact. A column list or a cell
+# can be spoiled for the broken cases.
+set switch_bases {cn_off 1e-9 cp_off 0.5e-9 cn_on 2e-9 cp_on 1e-9 cgn_off 0.8e-9 cgp_off 1.6e-9
+    cgn_on 1.5e-9 cgp_on 3e-9}
+
+proc switch_probed {name {drop {}} {spoil {}}} {
+    global switch_bases
+    set table [gelda::table::read tests/cases/switch_good.csv]
+    set columns [dict get $table columns]
+    set level [lsearch -exact $columns vin_v]
+    set added {}
+    dict for {quantity base} $switch_bases {
+        if {$quantity ne $drop} {
+            lappend added $quantity $base
+        }
+    }
+    set rows {}
+    foreach row [dict get $table rows] {
+        dict for {quantity base} $added {
+            lappend row [expr {$base * (1 + [lindex $row $level])}]
+        }
+        lappend rows $row
+    }
+    if {[string is double -strict $spoil]} {
+        lset rows 3 end $spoil
+    }
+    set path build/tests/switch/$name.csv
+    gelda::table::write $path "made-up switch table" {{switch_good.csv with made-up capacitances}} \
+        [concat $columns [lmap {quantity base} $added {string cat $quantity _f_per_m}]] $rows
+
+    # The writer refuses a cell that is not a number, so such a cell is put in afterwards
+    if {$spoil ne {} && ![string is double -strict $spoil]} {
+        set handle [open $path r]
+        set lines [split [read -nonewline $handle] \n]
+        close $handle
+        set index [expr {[lsearch -glob $lines corner,*] + 4}]
+        lset lines $index [regsub {,[^,]*$} [lindex $lines $index] ,$spoil]
+        set handle [open $path w]
+        puts $handle [join $lines \n]
+        close $handle
+    }
+    return $path
+}
+
+case unit-switch-capacitance-lookup {
+    set path [switch_probed probed]
+    set value [gelda::switch::capacitance $path slow rail 0.25 cn_on [expr {sqrt(2) * 1e-6}]]
+    check {[switch_near $value [expr {2e-9 * 1.25 * sqrt(2) * 1e-6}]]} "cn_on = $value"
+    set value [gelda::switch::capacitance $path fast tied 1 cgp_off 2e-6]
+    check {[switch_near $value [expr {1.6e-9 * 2 * 2e-6}]]} "cgp_off = $value"
+}
+
+case unit-switch-capacitance-resistance-unchanged {
+    set path [switch_probed probed]
+    set r [gelda::switch::resistance $path slow rail 0 1e-6 2e-6]
+    check {[switch_near $r [expr {1 / (1e-6 * 800 + 2e-6 * 300)}]]} "R = $r"
+}
+
+case unit-switch-capacitance-unknown {
+    fails {gelda::switch::capacitance [switch_probed probed] slow rail 0.5 cj_off 1e-6} "*unknown capacitance 'cj_off'*"
+}
+
+case unit-switch-capacitance-level-above {
+    fails {gelda::switch::capacitance [switch_probed probed] slow rail 1.000001 cn_off 1e-6} "*outside 0 to FS*"
+}
+
+case unit-switch-capacitance-width-below {
+    fails {gelda::switch::capacitance [switch_probed probed] slow rail 0.5 cn_off 0.99e-6} "*outside the table*"
+}
+
+case unit-switch-capacitance-unknown-corner {
+    fails {gelda::switch::capacitance [switch_probed probed] ss_cold rail 0.5 cn_off 1e-6} "*no corner 'ss_cold'*"
+}
+
+case unit-switch-capacitance-absent {
+    fails {gelda::switch::capacitance tests/cases/switch_good.csv slow rail 0.5 cn_off 1e-6} "*holds no capacitance columns*"
+}
+
+case unit-switch-capacitance-partial {
+    fails {gelda::switch::load [switch_probed partial cgp_on]} "*only some of the capacitance columns*"
+}
+
+case unit-switch-capacitance-negative {
+    fails {gelda::switch::load [switch_probed negative {} -1e-9]} "*is not a positive number*"
+}
+
+case unit-switch-capacitance-garbled {
+    fails {gelda::switch::load [switch_probed garbled {} 1e-9F]} "*cgp_on_f_per_m is not a positive number*"
+}
+
+# CAPACITANCE PROBES
+# The made-up kit again: every probe returns the current of 1 nF/m at 1 MHz, so off and the gate
+# probes read 1 nF/m and on, which sees both ends, reads half.
+proc switch_probe_data {levels {frequency 1e6} {scale 1}} {
+    set lines {}
+    foreach level $levels {
+        set line [list $frequency]
+        foreach width {1e-6 2e-6 1e-6 2e-6} {
+            foreach device {n p} {
+                foreach probe {off on gate_off gate_on} {
+                    lappend line [expr {-$scale * 2 * acos(-1) * 1e6 * 1e-9 * $width}]
+                }
+            }
+        }
+        lappend lines [join $line]
+    }
+    return [join $lines \n]\n
+}
+
+case unit-switch-capacitances {
+    set result [gelda::switch::capacitances $fake tt [switch_probe_data {0 0.01 0.02}]]
+    set row [dict get $result tied 2e-6 0.01]
+    check {[llength $row] == 8} "row $row"
+    foreach value $row expected {1e-9 1e-9 0.5e-9 0.5e-9 1e-9 1e-9 1e-9 1e-9} {
+        check {[switch_near $value $expected]} "row $row"
+    }
+}
+
+case unit-switch-capacitances-short {
+    fails {gelda::switch::capacitances $fake tt [switch_probe_data {0 0.01}]} "*gave 2 points, expected 3*"
+}
+
+case unit-switch-capacitances-frequency {
+    fails {gelda::switch::capacitances $fake tt [switch_probe_data {0 0.01 0.02} 1.1e6]} "*at 1.1e+06 Hz, expected 1e+06 Hz*"
+}
+
+case unit-switch-capacitances-sign {
+    fails {gelda::switch::capacitances $fake tt [switch_probe_data {0 0.01 0.02} 1e6 -1]} "*is not positive*"
+}
+
+case unit-switch-capacitances-garbled {
+    fails {gelda::switch::capacitances $fake tt "1e6 1 2\n"} "*expected 33*"
+}
+
+case unit-switch-capacitance-deck {
+    set kit [gelda::kit::load sky130]
+    set text [gelda::switch::capacitance_deck $kit ss_cold]
+    set count [llength [gelda::switch::widths $kit]]
+    check {[llength [regexp -all -inline -line {^x\d+ } $text]] == 16 * $count} "instance count"
+    check {[regexp -line {^vs0 s0 m dc 0 ac 1$} $text] && [regexp -line {^x0 m 0 s0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 } $text]} "off NMOS"
+    check {[regexp -line {^x1 s1 vdd s1 0 sky130_fd_pr__nfet_01v8_lvt } $text]} "on NMOS"
+    check {[regexp -line {^vs3 s3 vdd dc 0 ac 1$} $text] && [regexp -line {^x3 m s3 m 0 } $text]} "NMOS gate on"
+    check {[regexp -line {^x4 m vdd s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 } $text]} "off PMOS"
+    set tied [expr {8 * $count}]
+    check {[regexp -line "^x$tied m 0 s$tied m sky130_fd_pr__nfet_01v8_lvt " $text]} "tied off NMOS"
+    check {[llength [regexp -all -inline -line {^ac lin 1 1e6 1e6$} $text]] == 101} "one AC run a level"
+}

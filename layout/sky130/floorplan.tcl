@@ -144,3 +144,20 @@ proc gelda::floorplan::plan {sizes} {
 proc gelda::floorplan::outline {sizes} {
     return [dict get [plan $sizes] outline]
 }
+
+# LADDER
+# One row of strips in a closed tap ring, in um. Magic draws each body 0.08 um short at both
+# ends, and the contact head reaches 2.16 um beyond each end of the drawn body.
+namespace eval gelda::floorplan {
+    variable ladder {spacing 0.48 trim 0.08 head 2.16 clearance 0.5 ring 0.5}
+}
+
+# Width and height of the ladder cell in um for strips of width and the longest length in um.
+proc gelda::floorplan::ladder_outline {width length strips} {
+    variable ladder
+    dict with ladder {
+        set outer [expr {2 * ($clearance + $ring)}]
+        return [list [expr {$outer + $strips * $width + ($strips - 1) * $spacing}] \
+            [expr {$length - 2 * $trim + 2 * $head + $outer}]]
+    }
+}

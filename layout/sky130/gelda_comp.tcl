@@ -139,6 +139,13 @@ proc gelda::place {name x y {orient 0}} {
     getcell ${top}_$name $orient child 0 0
 }
 
+# A point label that names an internal net, with no paint of its own.
+proc gelda::tag {name layer x y} {
+    lassign [point $x $y] x y
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
 proc gelda::pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -276,6 +283,7 @@ proc gelda::capacitors {} {
 proc gelda::pair {} {
     variable plan
     variable axes
+    variable turn
     dict with plan {}
 
     set row_level [expr {0.92 + $width / 2.0}]
@@ -340,6 +348,7 @@ proc gelda::pair {} {
         vertical m1 0.4 -0.41 0.915 0.32
         via1 0.4 -0.25
         horizontal m2 0.25 [expr {-$unit_a - 0.33}] [out 18.8] 0.32
+        tag [expr {$turn > 0 ? "ga" : "gb"}] m2 0 0.25
 
         # drains
         rect m2 [out -8.6] $p_bottom [expr {[lindex $drains_a end] + 0.33}] $p_top

@@ -43,7 +43,7 @@ proc gelda::agree::prepare {kitname} {
         set folder [file join build $kitname variants $name]
         file delete -force $folder
         puts "variant $name, offset target [format %.3f [expr {$target * 1e3}]] mV"
-        gelda::size::run $kitname -target $target -out $folder
+        gelda::size::run $kitname -target $target -out $folder -stage no
         gelda::write::run $kitname -sizes [file join $folder sizes.json] -out $folder
         lappend names $name
     }

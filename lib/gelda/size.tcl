@@ -685,22 +685,46 @@ proc gelda::size::totals {path} {
 
 # JSON
 # Nested dicts to JSON, numbers as numbers. A value is written as an object only where its path
-# of keys, joined by '/', is named in objects, so that a string never passes for an object.
+# of keys, joined by '/', is named in objects, so that a string never passes for an object. A
+# path named with [] after it holds a list of numbers or texts, and with [{}] a list of objects.
 proc gelda::size::json {value objects {path ""} {indent ""}} {
     set inner "$indent  "
     set lines {}
     dict for {key item} $value {
         set where [string trimleft $path/$key /]
-        if {$where in $objects} {
+        if {"$where\[\]" in $objects || "$where\[\{\}\]" in $objects} {
+            set text [items $item $objects $where $inner]
+        } elseif {$where in $objects} {
             set text [json $item $objects $where $inner]
-        } elseif {[string is double -strict $item]} {
-            set text [format %.6g $item]
         } else {
-            set text "\"[string map {\\ \\\\ \" \\\"} $item]\""
+            set text [scalar $item]
         }
         lappend lines "$inner\"$key\": $text"
     }
     return "\{\n[join $lines ,\n]\n$indent\}"
+}
+
+proc gelda::size::items {values objects path indent} {
+    set inner "$indent  "
+    if {![llength $values]} {
+        return "\[\]"
+    }
+    set lines {}
+    foreach item $values {
+        if {"$path\[\{\}\]" in $objects} {
+            lappend lines "$inner[json $item $objects "$path\[\{\}\]" $inner]"
+        } else {
+            lappend lines "$inner[scalar $item]"
+        }
+    }
+    return "\[\n[join $lines ,\n]\n$indent\]"
+}
+
+proc gelda::size::scalar {item} {
+    if {[string is double -strict $item]} {
+        return [format %.6g $item]
+    }
+    return "\"[string map {\\ \\\\ \" \\\"} $item]\""
 }
 
 proc gelda::size::save {path text} {
@@ -726,25 +750,56 @@ proc gelda::size::differences {committed fresh objects tolerance {path ""}} {
             lappend found "$where is new"
             continue
         }
-        set old [dict get $committed $key]
-        set new [dict get $fresh $key]
-        if {$where in $objects} {
-            lappend found {*}[differences $old $new $objects $tolerance $where]
-        } elseif {[string is double -strict $old] && [string is double -strict $new]} {
-            if {abs($new - $old) > $tolerance * max(abs($old), abs($new))} {
-                lappend found "$where moved from $old to $new"
-            }
-        } elseif {$old ne $new} {
-            lappend found "$where was '$old', is '$new'"
-        }
+        lappend found {*}[difference [dict get $committed $key] [dict get $fresh $key] $objects \
+            $tolerance $where]
     }
     return $found
+}
+
+proc gelda::size::difference {old new objects tolerance where} {
+    set listed [expr {"$where\[\]" in $objects}]
+    set records [expr {"$where\[\{\}\]" in $objects}]
+    if {$listed || $records} {
+        if {[llength $old] != [llength $new]} {
+            return [list "$where has [llength $new] items, not [llength $old]"]
+        }
+        set found {}
+        set index 0
+        foreach first $old second $new {
+            if {$records} {
+                set lines [differences $first $second $objects $tolerance "$where\[\{\}\]"]
+            } else {
+                set lines [difference $first $second {} $tolerance "$where\[\]"]
+            }
+            foreach line $lines {
+                lappend found [string map [list "$where\[\{\}\]" "$where\[$index\]" \
+                    "$where\[\]" "$where\[$index\]"] $line]
+            }
+            incr index
+        }
+        return $found
+    }
+    if {$where in $objects} {
+        return [differences $old $new $objects $tolerance $where]
+    }
+    if {[string is double -strict $old] && [string is double -strict $new]} {
+        if {abs($new - $old) > $tolerance * max(abs($old), abs($new))} {
+            return [list "$where moved from $old to $new"]
+        }
+        return {}
+    }
+    if {$old ne $new} {
+        return [list "$where was '$old', is '$new'"]
+    }
+    return {}
 }
 
 # The keys of predicted.json that hold records.
 proc gelda::size::predicted_objects {corners} {
     return [concat {offset_sigma offset_corners decision_corners} \
-        [lmap corner $corners {string cat offset_corners/ $corner}]]
+        [lmap corner $corners {string cat offset_corners/ $corner}] \
+        {stage stage/ladder stage/ladder/rt_card stage/ladder/rt_sim {stage/ladder/taps[]}
+        {stage/ladder/sigmas[]} stage/mux stage/settle {stage/settle/worst_step[]} stage/supply}]
 }
 
 # PREDICTIONS
@@ -771,17 +826,247 @@ proc gelda::size::predict {context sizes} {
         area_um2 [expr {$width * $height}] width_um $width height_um $height]
 }
 
+# STAGE
+# The ladder and mux are sized together through the settling model of the two 1 pF loads. The
+# muxes close at close after the clock edge (R23), the loads must settle within the settle
+# row, and the chosen mux is the one that lets the ladder's RT at ss_cold be largest, so that
+# the fast corner draws least. RT is then taken a margin below that largest value. A tap's
+# mismatch sigma is held to half of the 2 mV offset row, so that it widens the spread of a
+# comparator at that row by at most 12 % in quadrature.
+namespace eval gelda::size {
+    variable stage {
+        close 20e-9
+        closes {10e-9 20e-9 30e-9 40e-9 50e-9 60e-9}
+        muxes {1e3 2e3 4e3}
+        targets {600 800 1000 1250 1500 2000 2500 3000 4000 5000}
+        load 1e-12
+        tolerance 2e-3
+        first_rt 20e3
+        margin 0.05
+        corner ss_cold
+        tap_sigma 1e-3
+    }
+}
+
+# The input capacitance of one comparator plate at a corner.
+proc gelda::size::plate {context sizes corner} {
+    set facts [corner $context $corner]
+    return [expr {[dict get $context comparator units] * [gelda::capacitor::value \
+        [file join [dict get $context tables] capacitor.csv] [dict get $facts passives] \
+        [dict get $sizes capacitor side] [dict get $sizes capacitor side]]}]
+}
+
+# Every tap carries one comparator plate and the open ends of a mux-side selector and a
+# reference selector, taken at the mux-side selector's size until the reference path is sized.
+# V4 carries C1's plate and both extenders.
+proc gelda::size::tap_capacitances {switches record breaks plate corner} {
+    set first [dict get $record first]
+    set taps {}
+    foreach index {1 2 3 4 5 6 7} level $breaks {
+        set end [gelda::mux::junction $switches $first off $level $corner]
+        lappend taps [expr {$plate + 2.0 * $end}]
+    }
+    return $taps
+}
+
+# The settling network of one mux record: selector or extender, then the 4:1 switch.
+proc gelda::size::stage_network {shares fs rt taps load record} {
+    lassign [dict get $record settle] first bound
+    set extended [list [list [lindex $first 0] [dict get $record nodes extender capacitance]] $bound]
+    set through [list $first $bound]
+    set paths [dict create]
+    for {set tap 0} {$tap <= 7} {incr tap} {
+        dict set paths VL$tap [expr {$tap in {0 4} ? $extended : $through}]
+    }
+    for {set tap 1} {$tap <= 8} {incr tap} {
+        dict set paths VH$tap [expr {$tap in {4 8} ? $extended : $through}]
+    }
+    return [dict create shares $shares rt $rt fs $fs taps $taps load $load paths $paths]
+}
+
+# The mux of greatest RT, or the least area among those within 1 % of it. Ties keep the first.
+proc gelda::size::choose_mux {rows} {
+    if {![llength $rows]} {
+        error "no mux candidate meets any path target"
+    }
+    set best {}
+    foreach row $rows {
+        foreach key {rt area} {
+            if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]
+                    || [dict get $row $key] <= 0} {
+                error "mux candidate has no positive $key: '$row'"
+            }
+        }
+        if {$best eq "" || [dict get $row rt] > [dict get $best rt]} {
+            set best $row
+        }
+    }
+    set chosen {}
+    foreach row $rows {
+        if {[dict get $row rt] >= 0.99 * [dict get $best rt]
+                && ($chosen eq "" || [dict get $row area] < [dict get $chosen area])} {
+            set chosen $row
+        }
+    }
+    return $chosen
+}
+
+proc gelda::size::stage {context sizes limit folder} {
+    variable stage
+    set kit [dict get $context kit]
+    set tables [dict get $context tables]
+    set switches [file join $tables switch.csv]
+    set resistors [file join $tables resistor.csv]
+    set corner [dict get $stage corner]
+    set close [dict get $stage close]
+    set tolerance [dict get $stage tolerance]
+    set fs [dict get $kit fs]
+
+    # spreads from a first ladder
+    set first [gelda::ladder::size $kit $resistors [dict get $stage first_rt] [file join $folder first] \
+        -sigma [dict get $stage tap_sigma]]
+    set figures [dict get $first figures]
+    set breaks [dict get $figures breaks]
+    set shares [dict get $figures shares]
+    set cold [expr {[dict get $figures corners $corner card] / [dict get $figures rt]}]
+    set spreads [list [dict get $figures spread sim] [dict get $figures spread card]]
+    set plate [plate $context $sizes $corner]
+
+    # mux candidates through the settling model
+    set rows {}
+    foreach record [gelda::mux::frontier $kit $switches [dict get $stage targets] -limit 1] {
+        set taps [tap_capacitances $switches $record $breaks $plate $corner]
+        set network [stage_network $shares $fs [dict get $stage first_rt] $taps [dict get $stage load] $record]
+        set found [gelda::settle::largest_rt $network $close $tolerance $limit]
+        lappend rows [dict merge $record [dict create rt [dict get $found rt] worst [dict get $found worst] \
+            taps $taps]]
+    }
+    set chosen [choose_mux $rows]
+
+    # ideal trade-off on the chosen taps and loads
+    set ideal [dict create shares $shares rt [dict get $stage first_rt] fs $fs \
+        taps [dict get $chosen taps] load [expr {[dict get $stage load] + [dict get $chosen nodes load capacitance]}] \
+        path [list 1e3]]
+    set tradeoff [gelda::settle::tradeoff $ideal [dict get $stage closes] [dict get $stage muxes] \
+        $spreads $tolerance $limit]
+
+    # final ladder a margin below the largest RT
+    set cold_rt [expr {(1.0 - [dict get $stage margin]) * [dict get $chosen rt]}]
+    set nominal [expr {$cold_rt / $cold}]
+    set ladder [gelda::ladder::size $kit $resistors $nominal [file join $folder ladder] \
+        -sigma [dict get $stage tap_sigma]]
+    set network [stage_network $shares $fs [dict get $ladder figures corners $corner card] \
+        [dict get $chosen taps] [dict get $stage load] $chosen]
+    set settled [gelda::settle::steps $network $close $tolerance]
+
+    # mux sizes and drive supply of the chosen target
+    set mux [gelda::mux::size $kit $switches $tables [dict get $chosen target] -limit 1 \
+        -runs [file join $folder mux]]
+    return [dict create ladder $ladder mux $mux chosen $chosen rows $rows tradeoff $tradeoff \
+        spreads $spreads settled $settled close $close plate $plate]
+}
+
+# The stage's figures for predicted.json, in SI units.
+proc gelda::size::stage_figures {stage} {
+    set figures [dict get $stage ladder figures]
+    set rt_card [dict create]
+    set rt_sim [dict create]
+    dict for {name corner} [dict get $figures corners] {
+        dict set rt_card $name [dict get $corner card]
+        dict set rt_sim $name [dict get $corner sim]
+    }
+    lassign [dict get $stage settled worst] step time
+    set chosen [dict get $stage chosen]
+    lassign [dict get $stage spreads] sim card
+    set fs [expr {[lindex [dict get $figures breaks] end] / sin(7 * acos(-1) / 16)}]
+    set fast [dict get $figures spread low]
+    return [dict create \
+        ladder [dict create rt [dict get $figures rt] rt_card $rt_card rt_sim $rt_sim \
+            taps [dict get $figures taps] sigmas [dict get $figures sigmas] \
+            drift [dict get $figures drift card] area_m2 [dict get $figures area total]] \
+        mux [dict create resistance [dict get $chosen resistance] vin [dict get $chosen vin] \
+            intermediate_f [dict get $chosen nodes intermediate capacitance] \
+            load_f [dict get $chosen nodes load capacitance] largest_rt [dict get $chosen rt]] \
+        settle [dict create close [dict get $stage close] time $time worst_step $step] \
+        supply [dict create ladder_sim [expr {$fs / [dict get $rt_sim $fast]}] \
+            ladder_card [expr {$fs / [dict get $rt_card $fast]}] \
+            drive [dict get $stage mux supply current] drive_corner [dict get $stage mux supply corner]]]
+}
+
+proc gelda::size::report_stage {kitname stage} {
+    set figures [dict get $stage ladder figures]
+    lassign [dict get $stage spreads] sim card
+    puts "ladder and mux for $kitname"
+    puts [format "  RT spread between ss_cold and the fast corner: %.3f as signoff simulates it, %.3f with the card's coefficients" $sim $card]
+    puts "  largest RT at ss_cold settling both loads to 2 mV in 100 ns, and the fast-corner ladder current (signoff's spread / the card's)"
+    puts "  ideal mux of R_mux on the chosen taps and loads:"
+    foreach row [dict get $stage tradeoff] {
+        if {[dict get $row rt] eq ""} {
+            puts [format "    T_close %2.0f ns, R_mux %.1f kOhm: none" [expr {[dict get $row close] * 1e9}] \
+                [expr {[dict get $row mux] / 1e3}]]
+            continue
+        }
+        lassign [dict get $row currents] first second
+        puts [format "    T_close %2.0f ns, R_mux %.1f kOhm: RT %.2f kOhm, %.1f / %.1f uA, worst step %s" \
+            [expr {[dict get $row close] * 1e9}] [expr {[dict get $row mux] / 1e3}] \
+            [expr {[dict get $row rt] / 1e3}] [expr {$first * 1e6}] [expr {$second * 1e6}] \
+            [join [lindex [dict get $row worst] 0] " to "]]
+    }
+    puts [format "  the kit's switches at T_close %.0f ns (selector or extender, then 4:1 switch, worst over 0 to FS at ss_cold):" \
+        [expr {[dict get $stage close] * 1e9}]]
+    set fs [expr {[lindex [dict get $figures breaks] end] / sin(7 * acos(-1) / 16)}]
+    foreach row [dict get $stage rows] {
+        set first [dict get $row first]
+        set bound [dict get $row bound]
+        puts [format "    %2d x %4.1f um then %2d x %4.1f um: %6.0f ohm at %.3f V, load junction %3.0f fF, RT %.2f kOhm, %.1f / %.1f uA" \
+            [dict get $first fingers] [expr {[dict get $first nwidth] * 1e6}] \
+            [dict get $bound fingers] [expr {[dict get $bound nwidth] * 1e6}] \
+            [dict get $row resistance] [dict get $row vin] \
+            [expr {[dict get $row nodes load capacitance] * 1e15}] [expr {[dict get $row rt] / 1e3}] \
+            [expr {$fs * $sim / [dict get $row rt] * 1e6}] [expr {$fs * $card / [dict get $row rt] * 1e6}]]
+    }
+    set chosen [dict get $stage chosen]
+    puts [format "  chosen: %.0f ohm path, largest RT %.2f kOhm at ss_cold, sized 5 %% below it" \
+        [dict get $chosen resistance] [expr {[dict get $chosen rt] / 1e3}]]
+    set ladder [dict get $stage ladder ladder]
+    puts [format "  ladder: %s, strips of %.2f um, counts %s, lengths %s um, %d dummy at each end" \
+        [dict get $ladder model] [expr {[dict get $ladder width] * 1e6}] \
+        [join [lmap segment [dict get $ladder segments] {dict get $segment strips}] /] \
+        [join [lmap segment [dict get $ladder segments] {format %.2f [expr {[dict get $segment length] * 1e6}]}] /] \
+        [dict get $ladder dummies]]
+    set errors [lmap value [dict get $figures errors] {expr {abs($value)}}]
+    puts [format "  RT %.2f kOhm at 27 C, %.2f kOhm at ss_cold and %.2f kOhm at the fast corner with the card's coefficients" \
+        [expr {[dict get $figures rt] / 1e3}] [expr {[dict get $figures corners ss_cold card] / 1e3}] \
+        [expr {[dict get $figures corners [dict get $figures spread low] card] / 1e3}]]
+    puts [format "  taps within %.3f mV of Vi at 27 C, drift %.3f mV over temperature and passives, mismatch sigma at most %.3f mV, strip area %.0f um2, cell %.0f um2" \
+        [expr {[tcl::mathfunc::max {*}$errors] * 1e3}] [expr {[dict get $figures drift card] * 1e3}] \
+        [expr {[tcl::mathfunc::max {*}[dict get $figures sigmas]] * 1e3}] [expr {[dict get $figures area total] * 1e12}] [expr {[dict get $figures outline] * 1e12}]]
+    set mux [dict get $stage mux sizes]
+    puts [format "  mux: selectors and extenders %d x %.1f um, 4:1 switches %d x %.1f um, dummies %d x %.1f um, drivers %.2f / %.2f um" \
+        [dict get $mux selector fingers] [expr {[dict get $mux selector nwidth] * 1e6}] \
+        [dict get $mux bound fingers] [expr {[dict get $mux bound nwidth] * 1e6}] \
+        [dict get $mux dummy fingers] [expr {[dict get $mux dummy nwidth] * 1e6}] \
+        [expr {[dict get $mux driver nwidth] * 1e6}] [expr {[dict get $mux driver pwidth] * 1e6}]]
+    puts [format "  switch drive %.2f uA at 10 MS/s at %s" [expr {[dict get $stage mux supply current] * 1e6}] \
+        [dict get $stage mux supply corner]]
+    lassign [dict get $stage settled worst] step time
+    puts [format "  settle at ss_cold: %.1f ns, worst step %s" [expr {$time * 1e9}] [join $step " to "]]
+}
+
 # RUN
 proc gelda::size::run {kitname args} {
     variable decision_share
     variable comparators
     set options [dict merge [list -tables [file join tables $kitname] \
         -spec [file join signoff stage1_$kitname.limits.toml] -out [file join design $kitname] \
-        -agreement [file join design $kitname agreement.json] -target {}] $args]
+        -agreement [file join design $kitname agreement.json] -target {} -stage yes] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-tables -spec -out -agreement -target}} {
-            error "unknown option '$key' (known: -tables, -spec, -out, -agreement, -target)"
+        if {$key ni {-tables -spec -out -agreement -target -stage}} {
+            error "unknown option '$key' (known: -tables, -spec, -out, -agreement, -target, -stage)"
         }
+    }
+    if {[dict get $options -stage] ni {yes no}} {
+        error "-stage must be yes or no, not '[dict get $options -stage]'"
     }
     set command [concat gelda size $kitname $args]
     set context [context $kitname [dict get $options -tables]]
@@ -833,12 +1118,23 @@ proc gelda::size::run {kitname args} {
         [dict get $predicted area_um2] [dict get $predicted width_um] [dict get $predicted height_um]]
     puts "  [dict get $found candidates] candidates from [dict get $found searched] lengths and plate sides"
 
+    # ladder and mux
+    set cells [dict create]
+    set objects {pair capacitor}
+    if {[dict get $options -stage]} {
+        set stage [stage $context $sizes [dict get $totals settling] [file join build $kitname stage]]
+        report_stage $kitname $stage
+        set cells [dict create ladder [dict get $stage ladder ladder] mux [dict get $stage mux sizes]]
+        lappend objects ladder {ladder/segments[{}]} {*}[gelda::mux::objects]
+        dict set predicted stage [stage_figures $stage]
+    }
+
     # files
     set out [dict get $options -out]
     set header [dict create generated "$command; do not edit" kit $kitname \
         cell [dict get $context comparator cell]]
-    save [file join $out sizes.json] [json [dict merge $header $sizes] {pair capacitor}]
+    save [file join $out sizes.json] [json [dict merge $header $sizes $cells] $objects]
     set record [dict merge $header [dict create target $target] $predicted]
     save [file join $out predicted.json] [json $record [predicted_objects [corners $context]]]
-    return [dict create sizes $sizes predicted $predicted target $target]
+    return [dict create sizes [dict merge $sizes $cells] predicted $predicted target $target]
 }

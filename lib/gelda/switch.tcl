@@ -3,6 +3,8 @@ namespace eval gelda::switch {
     variable step 0.01
     variable bodies {rail tied}
     variable leakage 0.01 ;# largest difference of the two end currents, as a share of their mean
+    variable frequency 1e6 ;# of the capacitance probes, Hz
+    variable probes {off on gate_off gate_on}
     variable tables [dict create]
 }
 
@@ -155,17 +157,137 @@ proc gelda::switch::rows {kit corner_name data} {
     return $rows
 }
 
+# CAPACITANCE DECK
+# Four probes a device, body connection and width, each on its own nodes, with a 1 V AC source
+# that rides on the swept level m:
+#   off       the device off, the source on its lower node and the upper node on m
+#   on        the device on, both ends on the source, so the channel counts to both sides
+#   gate_off  the gate source at the off level, both ends on m
+#   gate_on   the gate source at the on level, both ends on m
+# A tied body sits on the upper node in the off probe and on the probed node otherwise.
+proc gelda::switch::probe_instances {kit} {
+    variable bodies
+    variable probes
+    set instances {}
+    foreach body $bodies {
+        foreach width [widths $kit] {
+            foreach name {nfet pfet} {
+                foreach probe $probes {
+                    lappend instances [list $name $body $width $probe]
+                }
+            }
+        }
+    }
+    return $instances
+}
+
+proc gelda::switch::capacitance_deck {kit corner_name} {
+    variable frequency
+    set corner [gelda::kit::corner $kit $corner_name]
+    set lines [list "* transmission gate node and gate capacitance at $corner_name" \
+        [gelda::kit::corner_models $kit $corner_name] ".temp [dict get $corner temp]" \
+        "vdd vdd 0 [dict get $corner vdd]" "vm m 0 0"]
+    set saved {}
+    set index 0
+    foreach instance [probe_instances $kit] {
+        lassign $instance name body width probe
+        set facts [device $kit $name]
+        set on [expr {$name eq "nfet" ? "vdd" : 0}]
+        set off [expr {$name eq "nfet" ? 0 : "vdd"}]
+        set rail [expr {$name eq "nfet" ? 0 : "vdd"}]
+        set node s$index
+        switch -- $probe {
+            off {
+                set source "vs$index $node m dc 0 ac 1"
+                set ends [list m $off $node [expr {$body eq "tied" ? "m" : $rail}]]
+            }
+            on {
+                set source "vs$index $node m dc 0 ac 1"
+                set ends [list $node $on $node [expr {$body eq "tied" ? $node : $rail}]]
+            }
+            gate_off - gate_on {
+                set level [expr {$probe eq "gate_on" ? $on : $off}]
+                set source "vs$index $node $level dc 0 ac 1"
+                set ends [list m $node m [expr {$body eq "tied" ? "m" : $rail}]]
+            }
+        }
+        lappend lines $source "x$index [join $ends] [dict get $facts model] [gelda::kit::size $kit $width [dict get $facts length]] [gelda::kit::geometry $kit $width]"
+        lappend saved "imag(i(vs$index))"
+        incr index
+    }
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set appendwrite"
+    foreach level [levels $kit] {
+        lappend lines "alter vm dc = $level" "ac lin 1 $frequency $frequency" \
+            "wrdata capacitance_$corner_name.data [join $saved]"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# CAPACITANCE ROWS
+# Each probe's capacitance per metre of width, keyed by body, width and level, in the order of
+# the capacitance columns. The on probe sees both ends of the channel, so each end takes half.
+proc gelda::switch::capacitances {kit corner_name data} {
+    variable frequency
+    set instances [probe_instances $kit]
+    set levels [levels $kit]
+    set records [gelda::batch::columns $data [expr {1 + [llength $instances]}]]
+    if {[llength $records] != [llength $levels]} {
+        error "$corner_name capacitance probes gave [llength $records] points, expected [llength $levels]"
+    }
+    set result [dict create]
+    foreach record $records level $levels {
+        if {abs([lindex $record 0] - $frequency) > 1e-6 * $frequency} {
+            error [format "%s capacitance point is at %g Hz, expected %g Hz" $corner_name [lindex $record 0] $frequency]
+        }
+        set values [dict create]
+        foreach instance $instances current [lrange $record 1 end] {
+            lassign $instance name body width probe
+            set value [expr {-$current / (2 * acos(-1) * $frequency) / $width}]
+            if {$probe eq "on"} {
+                set value [expr {$value / 2}]
+            }
+            if {$value <= 0} {
+                error "$corner_name, $body $name, W $width, $probe probe at $level V: capacitance $value F/m is not positive"
+            }
+            dict set values $body $width $name $probe $value
+        }
+        dict for {body byWidth} $values {
+            dict for {width byName} $byWidth {
+                set row {}
+                foreach probe {off on gate_off gate_on} {
+                    foreach name {nfet pfet} {
+                        lappend row [dict get $byName $name $probe]
+                    }
+                }
+                dict set result $body $width $level $row
+            }
+        }
+    }
+    return $result
+}
+
+proc gelda::switch::capacitance_columns {} {
+    return {cn_off_f_per_m cp_off_f_per_m cn_on_f_per_m cp_on_f_per_m
+        cgn_off_f_per_m cgp_off_f_per_m cgn_on_f_per_m cgp_on_f_per_m}
+}
+
 proc gelda::switch::columns {} {
-    return {corner body w_m bin vin_v gn_s_per_m gp_s_per_m rw_ohm_m}
+    return [concat {corner body w_m bin vin_v gn_s_per_m gp_s_per_m rw_ohm_m} [capacitance_columns]]
 }
 
 # SWITCH PART
 proc gelda::switch::characterise {kit command out runs workers} {
     variable drop
     variable step
+    variable frequency
     set jobs [dict create]
+    # The capacitance decks take ten times as long, and the workers are dealt decks in turn.
     foreach corner [dict keys [dict get $kit corners]] {
         dict set jobs switch_$corner [deck $kit $corner]
+    }
+    foreach corner [dict keys [dict get $kit corners]] {
+        dict set jobs capacitance_$corner [capacitance_deck $kit $corner]
     }
     set results [gelda::batch::run $kit $runs $jobs $workers]
 
@@ -180,7 +302,11 @@ proc gelda::switch::characterise {kit command out runs workers} {
     set rows {}
     set corners {}
     dict for {corner facts} [dict get $kit corners] {
-        lappend rows {*}[rows $kit $corner [dict get $results switch_$corner data]]
+        set probed [capacitances $kit $corner [dict get $results capacitance_$corner data]]
+        foreach row [rows $kit $corner [dict get $results switch_$corner data]] {
+            lassign $row - body width - level
+            lappend rows [concat $row [dict get $probed $body $width $level]]
+        }
         lappend corners "$corner ([dict get $facts process], [dict get $facts vdd] V, [dict get $facts temp] C)"
     }
     set nfet [device $kit nfet]
@@ -193,6 +319,8 @@ proc gelda::switch::characterise {kit command out runs workers} {
         "Body rail has the NMOS bulk at 0 and the PMOS bulk at VDD. Body tied has each bulk on the signal side, which needs an NMOS in an isolated p-well and a PMOS in its own n-well" \
         "gn and gp are each device's conductance per metre of width at the finger width w_m ([join $microns {, }] um), and rw is R times W with both devices at that width" \
         [bin_note $kit] \
+        "cn and cp are the capacitance per metre of width that each device puts on one of its ends, from the imaginary part of the current of a 1 V AC source at [format %g [expr {$frequency / 1e6}]] MHz riding on vin, with every other node at AC ground. off has the device off (NMOS gate at 0, PMOS gate at VDD) and the source on its end away from a tied body, on has the device on with both ends on the source, and each end takes half" \
+        "cgn and cgp are the gate capacitance per metre of width with both ends at vin and the gate at its off and on levels" \
         "A gate of several fingers scales its conductance by their count. Lookups interpolate in vin and in the logarithm of the finger width within one bin"] \
         [columns] $rows
 }
@@ -216,9 +344,23 @@ proc gelda::switch::load {path} {
         return [dict get $tables $path]
     }
     set table [gelda::table::read $path]
-    foreach name [columns] {
+    foreach name {corner body w_m bin vin_v gn_s_per_m gp_s_per_m} {
         set at($name) [gelda::table::column $table $name]
     }
+
+    # Capacitance columns are all there or none
+    set probed {}
+    foreach name [capacitance_columns] {
+        if {$name in [dict get $table columns]} {
+            lappend probed $name
+            set at($name) [gelda::table::column $table $name]
+        }
+    }
+    if {[llength $probed] && [llength $probed] != [llength [capacitance_columns]]} {
+        error "$path holds only some of the capacitance columns ([join $probed {, }])"
+    }
+    set capacitances [dict create]
+
     set points [dict create]
     set levels [dict create]
     set bins [dict create]
@@ -247,6 +389,17 @@ proc gelda::switch::load {path} {
         }
         dict set points $corner $body $width $level [list \
             [expr {double([lindex $row $at(gn_s_per_m)])}] [expr {double([lindex $row $at(gp_s_per_m)])}]]
+        if {[llength $probed]} {
+            set values {}
+            foreach name $probed {
+                set cell [lindex $row $at($name)]
+                if {![string is double -strict $cell] || $cell <= 0} {
+                    error "$path: $name is not a positive number in row '[join $row ,]'"
+                }
+                lappend values [expr {double($cell)}]
+            }
+            dict set capacitances $corner $body $width $level $values
+        }
         dict set levels $level {}
         dict set bins $width $bin
     }
@@ -276,7 +429,8 @@ proc gelda::switch::load {path} {
             }
         }
     }
-    set result [dict create levels $levels widths $widths bins $bins points $points]
+    set result [dict create levels $levels widths $widths bins $bins points $points \
+        capacitances $capacitances]
     dict set tables $path $result
     return $result
 }
@@ -387,4 +541,45 @@ proc gelda::switch::worst {path body width {corners {}}} {
         }
     }
     return $result
+}
+
+# CAPACITANCE LOOKUP
+# One device's capacitance in farads for a finger of the given width. The quantity is a
+# capacitance column without its unit (cn_off, cgp_on and so on). The value per width is
+# interpolated in the logarithm of the width within one bin and then in vin.
+proc gelda::switch::capacitance {path corner body vin quantity width} {
+    variable bodies
+    set table [load $path]
+    set names [lmap name [capacitance_columns] {string range $name 0 end-8}]
+    set column [lsearch -exact $names $quantity]
+    if {$column < 0} {
+        error "unknown capacitance '$quantity' (known: [join $names {, }])"
+    }
+    set capacitances [dict get $table capacitances]
+    if {![dict size $capacitances]} {
+        error "$path holds no capacitance columns; regenerate it with gelda characterise"
+    }
+    if {![dict exists $capacitances $corner]} {
+        error "$path has no corner '$corner' (has [join [dict keys $capacitances] {, }])"
+    }
+    if {$body ni $bodies} {
+        error "unknown body '$body' (known: [join $bodies {, }])"
+    }
+    set levels [dict get $table levels]
+    if {![string is double -strict $vin] || $vin < 0 || $vin > [lindex $levels end]} {
+        error "vin = $vin lies outside 0 to FS (0 to [lindex $levels end] V)"
+    }
+    set nodes [neighbours $table $width]
+    set logs [lmap node $nodes {expr {log($node)}}]
+    set chosen [lmap index [gelda::table::stencil $logs [expr {log($width)}]] {lindex $nodes $index}]
+    set at {}
+    set values {}
+    foreach index [gelda::table::stencil $levels $vin] {
+        set level [lindex $levels $index]
+        set per [lmap node $chosen {lindex [dict get $capacitances $corner $body $node $level] $column}]
+        lappend at $level
+        lappend values [gelda::table::lagrange [lmap node $chosen {expr {log($node)}}] $per \
+            [expr {log($width)}]]
+    }
+    return [expr {$width * [gelda::table::lagrange $at $values $vin]}]
 }

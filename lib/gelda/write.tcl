@@ -12,6 +12,11 @@ namespace eval gelda::write {
         offset.spice {template offset.spice place benches}
         agreement_offset.spice {template offset.spice place benches}
         decision.spice {template decision.spice place benches}
+        mux.spice {template mux.spice place benches}
+    }
+    variable cells {
+        ladder gelda::schematic::ladder::texts
+        mux gelda::schematic::mux::texts
     }
 }
 
@@ -108,7 +113,36 @@ proc gelda::write::sizes {kit path} {
     }
     set width [expr {[count $sizes $path pair.fingers] * [positive $sizes $path pair.finger_width]}]
     return [dict create pair_width $width pair_length [positive $sizes $path pair.length] \
-        capacitor_side [positive $sizes $path capacitor.side]]
+        capacitor_side [positive $sizes $path capacitor.side] record $sizes]
+}
+
+# STAGE CELLS
+# The ladder's and the mux's schematic and symbol, where the sizes hold those cells.
+proc gelda::write::cells {kit sizes command out} {
+    variable cells
+    set place $out
+    if {$place eq ""} {
+        set place [file join design [dict get $kit name]]
+    }
+    set texts {}
+    set written {}
+    dict for {cell writer} $cells {
+        if {[dict exists $sizes $cell]} {
+            lappend written $cell
+            lappend texts {*}[$writer $sizes [file join $place $cell.sch] [file join $place $cell.sym] $command]
+        }
+    }
+    return [list $written $texts]
+}
+
+proc gelda::write::save {texts} {
+    foreach {path text} $texts {
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        fconfigure $handle -translation lf
+        puts -nonewline $handle $text
+        close $handle
+    }
 }
 
 # OFFSET BENCH
@@ -217,12 +251,9 @@ proc gelda::write::run {name args} {
         lappend texts [file join $out $file] [render [file join $templates $template] $values]
     }
 
-    foreach {path text} $texts {
-        file mkdir [file dirname $path]
-        set handle [open $path w]
-        fconfigure $handle -translation lf
-        puts -nonewline $handle $text
-        close $handle
-    }
+    lassign [cells $kit [dict get $sizes record] $command [dict get $options -out]] written more
+    lappend texts {*}$more
+
+    save $texts
     return [dict keys $texts]
 }

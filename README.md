@@ -1,6 +1,6 @@
 # Gelda
 
-Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits, the least-area sizing of the SKY130 comparator from those tables, and the comparator itself: its xschem schematic, symbol and benches written by the tool from the sizes, a Magic layout script that draws the sizes, and the sign-off configuration that judges them. An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
+Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits and three SKY130 cells of the stage, each sized by the tool from those tables, written by it as an xschem schematic, symbol and benches, drawn by a Magic script from the sizes and judged by the sign-off configuration: the comparator, the resistor ladder and the mux. The ladder and mux are sized together through a settling model of the two 1 pF loads, whose trade-off against the supply row `gelda size` prints (doc/ladder-mux.md). An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
 
 ## Set-up
 
@@ -26,25 +26,25 @@ The machine image carries these tools. Where one is missing, `.ci/run` installs 
 | target | does |
 |---|---|
 | `make tables` | `gelda characterise sky130` and `gelda characterise sg13g2`, which rewrite the committed tables in tables/ |
-| `make size KIT=sky130` | `gelda size sky130`, which rewrites design/sky130/sizes.json and predicted.json and prints the budget split |
+| `make size KIT=sky130` | `gelda size sky130`, which rewrites design/sky130/sizes.json and predicted.json and prints the budget split, the ladder and mux trade-off and the chosen sizes |
 | `make agreement KIT=sky130` | sizes, writes, draws and signs off the five variants of design/sky130/variants.txt, then `gelda agree sky130` prints predicted against measured offset and area, and fails unless four of five agree within 25 %. `./gelda agree sky130` alone rewrites the committed study record, design/sky130/agreement.json, which holds each variant's sizes and measured figures, so that `gelda agree sky130 -record design/sky130/agreement.json -out FOLDER` compares them again without the study's build |
 | `make build KIT=sky130` | `gelda write sky130` where the sizes have changed, then xschem netlists into build/sky130/netlist and Magic GDS into build/sky130/gds |
 | `make signoff KIT=sky130` | `signoff run signoff/stage1_sky130.toml` |
 | `make prove KIT=sky130` | `gelda prove sky130`, the plain ngspice Monte Carlo of the comparator offset, by staircase and by the offset bench on the same draws |
 | `make extract KIT=sky130` | `signoff extract`, the extracted netlist that `gelda pairs sky130` and our layout tests read |
-| `make test` | `make`, then all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones, a fresh `gelda size` of each sized kit written into build/KIT/size and compared with the committed sizes and predictions, and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets) |
+| `make test` | `make`, then all of the above but `make size`, with the kit tables written into build/KIT/tables and compared with the committed ones, a fresh `gelda size` of each sized kit written into build/KIT/size and compared with the committed sizes and predictions, and the agreement table into build/sky130/agreement, then the characterisation tests, the agreement tests and our layout tests (substrate taps, matched nets, pair centroids, the ladder's guard ring) |
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| design/sky130 | sizes.json and predicted.json from `gelda size`, the xschem schematic and symbol from `gelda write`, the agreement study's variants and its record (agreement.json: each variant's sizes, measured figures and the prediction error) |
+| design/sky130 | sizes.json and predicted.json from `gelda size`, the xschem schematics and symbols of the comparator, ladder and mux from `gelda write`, the agreement study's variants and its record (agreement.json: each variant's sizes, measured figures and the prediction error) |
 | layout/sky130 | Magic Tcl scripts that draw each cell from its sizes, and the floorplan rules that the sizing's area model shares |
 | benches/sky130 | ngspice benches that signoff runs, written by `gelda write` from lib/gelda/templates |
 | lib/gelda | the Tcl package behind `gelda` |
 | kits | kit facts: model libraries, corners, devices and their lengths |
 | tables | the kit tables that `gelda characterise` generates (committed, not edited) |
 | signoff | the sign-off configurations (the stage, and the agreement study's variants), the locked limits and the pending list |
-| checks | our own layout check (substrate tap reach, KLayout Python) |
+| checks | our own layout checks in KLayout Python: substrate tap reach (taps.py), and matched-pair centroids and guard rings (layout.py) |
 | tests | our own suites, cases, fixtures and planted faults |
 | doc | design notes, the review table and the CI budget |

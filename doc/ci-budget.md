@@ -1,6 +1,6 @@
 # CI budget
 
-CI has 100 CPU minutes for the finished project, so that a machine of two cores finishes within 60 minutes (Gelda design review, R11). `make test` runs the kit characterisation of both kits, the agreement study's five variants, the comparator's benches, its planted faults, `gelda prove` and our own tests.
+CI has 100 CPU minutes for the finished project, so that a machine of two cores finishes within 60 minutes (Gelda design review, R11). `make test` runs the kit characterisation of both kits, the sizing of the comparator, ladder and mux, the agreement study's five variants, the comparator's and the mux's benches, the planted faults, `gelda prove` and our own tests.
 
 ## Measured
 
@@ -25,6 +25,10 @@ CI has 100 CPU minutes for the finished project, so that a machine of two cores 
 Since commit 9b99454, `make test` starts with the target of a plain `make`, the build and the sign-off, and runs the kit tables, the tests and the agreement study after it. The work is the same as before. `make` alone on a clean clone at 9b99454, held to two cores with an empty HOME, took 721 s of user and 13 s of system time (12.2 CPU minutes) and 7 min 55 s of wall time, of which the faults took 214 s. That is the sign-off's share of the run above.
 
 The run at commit a2f6592, before the sizing tool, took 28.1 CPU minutes and 14 min 43 s on two cores, and the one at c9546c8, before the kit tables, 22.2 CPU minutes and 11 min 16 s. The same `make test` on all eight cores of this machine took 1,813 s of user time (4 min 22 s wall) at c9546c8. The difference is hyperthreads sharing cores, not more work, so the budget is taken from the two-core runs.
+
+## Ladder and mux
+
+CI_PLACEHOLDER
 
 ## Kit characterisation
 
