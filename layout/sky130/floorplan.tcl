@@ -161,3 +161,20 @@ proc gelda::floorplan::ladder_outline {width length strips} {
             [expr {$length - 2 * $trim + 2 * $head + $outer}]]
     }
 }
+
+# GENERATOR FILES
+# The sizes to draw and the GDS to write, from GELDA_SIZES and GELDA_GDS where they are set. The
+# old GDS goes first, so that refused sizes never leave a cell of other sizes behind for the
+# checks that follow.
+proc gelda::floorplan::paths {cell} {
+    set sizes design/sky130/sizes.json
+    if {[info exists ::env(GELDA_SIZES)] && $::env(GELDA_SIZES) ne ""} {
+        set sizes $::env(GELDA_SIZES)
+    }
+    set gds build/sky130/gds/$cell.gds
+    if {[info exists ::env(GELDA_GDS)] && $::env(GELDA_GDS) ne ""} {
+        set gds $::env(GELDA_GDS)
+    }
+    file delete -force $gds
+    return [list $sizes $gds]
+}

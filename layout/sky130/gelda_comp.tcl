@@ -787,18 +787,7 @@ proc gelda::main {} {
     variable top
     variable plan
     variable grow
-    set path design/sky130/sizes.json
-    if {[info exists ::env(GELDA_SIZES)] && $::env(GELDA_SIZES) ne ""} {
-        set path $::env(GELDA_SIZES)
-    }
-    set gds build/sky130/gds/gelda_comp.gds
-    if {[info exists ::env(GELDA_GDS)] && $::env(GELDA_GDS) ne ""} {
-        set gds $::env(GELDA_GDS)
-    }
-
-    # The old GDS goes first, so that refused sizes never leave a cell of
-    # other sizes behind for the checks that follow.
-    file delete -force $gds
+    lassign [floorplan::paths gelda_comp] path gds
 
     if {[catch {floorplan::plan [sizes $path]} plan]} {
         error "$path: $plan"

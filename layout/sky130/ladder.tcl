@@ -211,18 +211,7 @@ proc gelda::main {} {
     variable ring
     variable wire
 
-    set path design/sky130/sizes.json
-    if {[info exists ::env(GELDA_SIZES)] && $::env(GELDA_SIZES) ne ""} {
-        set path $::env(GELDA_SIZES)
-    }
-    set gds build/sky130/gds/ladder.gds
-    if {[info exists ::env(GELDA_GDS)] && $::env(GELDA_GDS) ne ""} {
-        set gds $::env(GELDA_GDS)
-    }
-
-    # The old GDS goes first, so that refused sizes never leave a cell of other sizes behind
-    # for the checks that follow.
-    file delete -force $gds
+    lassign [floorplan::paths ladder] path gds
 
     if {[catch {sizes $path} ladder]} {
         error "$path: $ladder"

@@ -1,4 +1,5 @@
 package require json
+source [file join [file dirname [info script]] floorplan.tcl]
 
 namespace eval mux {
     variable top mux
@@ -690,17 +691,7 @@ proc mux::main {} {
     variable top
     variable row_top
     variable row_gap
-    set path design/sky130/sizes.json
-    if {[info exists ::env(GELDA_SIZES)] && $::env(GELDA_SIZES) ne ""} {
-        set path $::env(GELDA_SIZES)
-    }
-    set gds build/sky130/gds/mux.gds
-    if {[info exists ::env(GELDA_GDS)] && $::env(GELDA_GDS) ne ""} {
-        set gds $::env(GELDA_GDS)
-    }
-
-    # The old GDS goes first, so that refused sizes never leave a cell of other sizes behind.
-    file delete -force $gds
+    lassign [::gelda::floorplan::paths mux] path gds
     if {[catch {sizes $path} sizes]} {
         error "$path: $sizes"
     }
