@@ -28,7 +28,19 @@ The run at commit a2f6592, before the sizing tool, took 28.1 CPU minutes and 14 
 
 ## Ladder and mux
 
-CI_PLACEHOLDER
+`.ci/run` on a clean clone at commit 47709d7, with the ladder and mux, held to two cores with `taskset -c 0,1` and an empty HOME, took 3,251 s of user and 96 s of system time (55.8 CPU minutes) and 31 min 49 s of wall time, with exit status 0. `make` alone, in another clean clone at the same time on two other cores, took 33.5 CPU minutes and 18 min 41 s. The new work:
+
+| step | measured |
+|---|---|
+| mux bench, extracted with wire resistance | 312 to 347 CPU s a corner (its own cpu_s, `signoff run` in the working tree), four corners about 22 CPU minutes; the spec check took 922 s of wall time in CI against 377 s before |
+| mux bench on the schematic | about 3 CPU s a corner |
+| drc, lvs and pex of the three cells | 7, 9 and 15 s of wall time in CI |
+| `gelda size sky130` with the ladder and mux | 37 s, mostly the ladder's solve and the drive's gate charges in ngspice |
+| switch part of the kit tables, now with capacitances | 42.0 s on SKY130 and 18.1 s on SG13G2 in CI (was about 1.6 s) |
+| the 7 to 2 step on the schematic (tests/size-settle.test) | 25 s |
+| unit suites of the ladder, settle, mux and layout check | about 15 s together |
+
+With the 60-minute wall limit on two cores and the 100 CPU minutes of the budget, about 44 CPU minutes remain. The mux bench alone is the largest item of the sign-off and the first to shorten if the stage's benches need room: its supply run repeats 20 conversions on the extracted cell, while the hold needs 16.
 
 ## Kit characterisation
 
