@@ -862,7 +862,7 @@ proc gelda::size::plate {context sizes corner} {
 proc gelda::size::tap_capacitances {switches record breaks plate corner} {
     set first [dict get $record first]
     set taps {}
-    foreach index {1 2 3 4 5 6 7} level $breaks {
+    foreach level $breaks {
         set end [gelda::mux::junction $switches $first off $level $corner]
         lappend taps [expr {$plate + 2.0 * $end}]
     }
@@ -963,7 +963,7 @@ proc gelda::size::stage {context sizes limit folder} {
     set mux [gelda::mux::size $kit $switches $tables [dict get $chosen target] -limit 1 \
         -runs [file join $folder mux]]
     return [dict create ladder $ladder mux $mux chosen $chosen rows $rows tradeoff $tradeoff \
-        spreads $spreads settled $settled close $close plate $plate]
+        spreads $spreads settled $settled close $close fs $fs]
 }
 
 # The stage's figures for predicted.json, in SI units.
@@ -977,8 +977,7 @@ proc gelda::size::stage_figures {stage} {
     }
     lassign [dict get $stage settled worst] step time
     set chosen [dict get $stage chosen]
-    lassign [dict get $stage spreads] sim card
-    set fs [expr {[lindex [dict get $figures breaks] end] / sin(7 * acos(-1) / 16)}]
+    set fs [dict get $stage fs]
     set fast [dict get $figures spread low]
     return [dict create \
         ladder [dict create rt [dict get $figures rt] rt_card $rt_card rt_sim $rt_sim \
@@ -1014,7 +1013,7 @@ proc gelda::size::report_stage {kitname stage} {
     }
     puts [format "  the kit's switches at T_close %.0f ns (selector or extender, then 4:1 switch, worst over 0 to FS at ss_cold):" \
         [expr {[dict get $stage close] * 1e9}]]
-    set fs [expr {[lindex [dict get $figures breaks] end] / sin(7 * acos(-1) / 16)}]
+    set fs [dict get $stage fs]
     foreach row [dict get $stage rows] {
         set first [dict get $row first]
         set bound [dict get $row bound]

@@ -125,14 +125,12 @@ proc gelda::write::cells {kit sizes command out} {
         set place [file join design [dict get $kit name]]
     }
     set texts {}
-    set written {}
     dict for {cell writer} $cells {
         if {[dict exists $sizes $cell]} {
-            lappend written $cell
             lappend texts {*}[$writer $sizes [file join $place $cell.sch] [file join $place $cell.sym] $command]
         }
     }
-    return [list $written $texts]
+    return $texts
 }
 
 proc gelda::write::save {texts} {
@@ -251,8 +249,7 @@ proc gelda::write::run {name args} {
         lappend texts [file join $out $file] [render [file join $templates $template] $values]
     }
 
-    lassign [cells $kit [dict get $sizes record] $command [dict get $options -out]] written more
-    lappend texts {*}$more
+    lappend texts {*}[cells $kit [dict get $sizes record] $command [dict get $options -out]]
 
     save $texts
     return [dict keys $texts]
