@@ -23,7 +23,8 @@ size:
 
 WRITTEN := $(foreach cell,$(CELLS),design/$(KIT)/$(cell).sch design/$(KIT)/$(cell).sym) \
   benches/$(KIT)/offset.spice benches/$(KIT)/agreement_offset.spice benches/$(KIT)/decision.spice \
-  benches/$(KIT)/mux.spice
+  benches/$(KIT)/supply.spice \
+  benches/$(KIT)/mux.spice benches/$(KIT)/offset_source.spice
 
 $(WRITTEN) &: $(SIZES) $(TEMPLATES) lib/gelda/write.tcl lib/gelda/schematic_ladder.tcl lib/gelda/schematic_mux.tcl
 	./gelda write $(KIT)

@@ -5,8 +5,9 @@ The plan of the stage went through reviews before and during design. The first, 
 findings (R1 to R12), is kept with the plan as the Gelda design review. The second added four
 cases (S1 to S4). The review of the first SKY130 comparator added R13 to R17, from runs on its
 extracted layout, and the kit characterisation added R18. R23 and R30, from the later reviews of
-the sized comparator and of the time line, came with the ladder and mux; the other findings of
-those reviews are added with the work that closes them. Each row below names the finding, the
+the sized comparator and of the time line, came with the ladder and mux, and R22, R25, R27 and
+R28 with the reference-path work (doc/reference-path.md); the other findings of those reviews
+are added with the work that closes them. Each row below names the finding, the
 fix the project carries and where it is checked. Status is one of: built and checked, built, or
 not built yet (with the pending row).
 
@@ -125,8 +126,12 @@ not built yet (with the pending row).
      - agreement test; built and checked
    * - R16
      - reference settling from a D11 step against the supply row (S3)
-     - none in the comparator; the stage's time line and supply_card
-     - threshold_steps and settle rows at ss_cold, own row supply_card; not built yet
+     - none in the comparator; the tool computes the reference settling of all three plates
+       through selectors, ladder and the comparator's own tracking and reset switches, and prints
+       the time line and supply_card's figure
+     - the model against ngspice of the written ladder, mux, selectors and four comparators at
+       ss_cold, 40.97 against 40.63 ns (tests/size-reference.test); threshold_steps and settle
+       rows at ss_cold, own row supply_card; not built yet
    * - R17
      - floating plates while the latch fires slow the decision to 11 to 31 ns and add threshold
        errors of tens of mV
@@ -138,14 +143,41 @@ not built yet (with the pending row).
        sg13g2)
      - none yet; the SG13G2 mux must be sized against the peak or use tied bodies
      - switch tables of SG13G2; not built yet (unbuilt:sg13g2:mux)
+   * - R22
+     - the decision-time model read 22 to 27 % low and was used raw
+     - mended: the pair's full gate charge in the droop, the inversion charge before the drains
+       fall, regeneration in two phases with one side of the pair in triode, and the output
+       logic's NOR gates (doc/sizing.md)
+     - tests/agreement-decision.test against signoff's decision bench at every corner, V3 and V4,
+       within 15 %: 0.923 to 1.033; built and checked
    * - R23
      - on SKY130 the 1 pF settling and the supply row cannot both hold while the muxes close 50 ns
        after the edge
      - the tool prints the largest RT that settles over T_close and R_mux with the fast-corner
        current both ways, and sizes the mux and ladder at T_close = 20 ns; R23's 1 kOhm with 80 fF
        of junction on each load does not exist in this kit (the least path within 80 fF is 4.5 kOhm)
-     - `gelda size sky130` (doc/ladder-mux.md): at 20 ns the ladder draws 87 uA at ff_hot on
-       signoff's models and 123 uA with the card's; supply and supply_card rows; not built yet
+     - `gelda size sky130` (doc/ladder-mux.md): the ladder sized for 20 ns draws 109 uA at ff_hot
+       on signoff's models and 129 uA with the card's, and the stage 180 uA
+       (doc/reference-path.md); supply and supply_card rows; not built yet (stage1_sky130:spec:supply)
+   * - R25
+     - the reference tap's source resistance moves the comparator's threshold by about 0.9 mV
+     - none in the cell yet; the offset without mismatch is measured with VIN behind 1 kOhm and
+       the reference from the ladder through a selector
+     - own rows offset_source_v1 to v7 at every corner: -0.64 to +0.996 mV, and +1.15 mV at V7 at
+       ff_hot (doc/comparator.md); not met (stage1_sky130:spec:offset_source_v7)
+   * - R27
+     - the supply budget leaves out the comparators' and switches' own charge
+     - the comparator's supply bench and the tool's charge model; the stage's budget takes every
+       block's figure and leaves the ladder the rest
+     - own row comparator_supply, 12.08 uA at ff_hot against 3.5 uA, and the prediction within
+       15 % of it (tests/agreement-supply.test, 0.937); not met
+       (stage1_sky130:spec:comparator_supply)
+   * - R28
+     - four comparators in sequence cannot close the muxes by 25 ns as drawn
+     - the tool's time line at every corner with the reset on the stage's completion; three
+       attempts at a faster reference path (doc/reference-path.md)
+     - `gelda size sky130` prints the mux closing at 64.4 ns at ss_cold, the references taking 46 ns
+       of it; settle and supply rows; not met (stage1_sky130:spec:settle_* and supply)
    * - R30
      - opening a mux switch kicks the held bound by 13 to 18 mV
      - half-size dummies on the load side of every 4:1 switch, driven by the complements

@@ -76,7 +76,16 @@ set capacitor {
 # The parts of gelda_comp that the sizing keeps as drawn, W and L in metres, and the wiring of
 # the nets that the offset and decision models load, taken from the extracted layout of the
 # first cell (doc/comparator.md, Layout). The reset switches are LVT devices, whose mismatch is
-# taken as that of the plain devices of the same length.
+# taken as that of the plain devices of the same length. The reference plate pb carries its
+# extracted wiring and the 4 um gates on it while it tracks (REFT on, two XFER and two
+# plate-switch halves off), and the VREF pin those of REFT (on) and four XFER (off); each side
+# has two XFER gates and two plate-switch halves.
+# The common source, the inverter outputs (logic) and D (latch, with its coupling to DB as cross)
+# carry the wiring of the sized cell's extraction. The SR latch and the completion gate are NOR
+# gates of the nor sizes. load is the capacitance on D and DB and edge the rise time of LAT in the
+# decision bench. gates counts the transmission gates of each side, each of the reset size.
+# phase_wiring is the extracted wiring of the phase nets (TRK, REFT, XFER, LAT and their
+# inverted and delayed copies) together.
 set comparator {
     cell gelda_comp
     units 4
@@ -88,8 +97,13 @@ set comparator {
     precharge {device pfet width 1e-6 length 0.15e-6}
     reset {nfet {width 4e-6 length 0.15e-6} pfet {width 4e-6 length 0.35e-6}}
     inverter {nfet {width 0.5e-6 length 0.15e-6} pfet {width 1e-6 length 0.15e-6}}
-    wiring {gate 44.4e-15 drain 20.1e-15 output 8.6e-15}
-    stages 3
+    gates {reset 1 track 1 transfer 2 tie 1}
+    phase_wiring 83.4e-15
+    wiring {gate 44.4e-15 drain 20.1e-15 output 8.6e-15 source 23.1e-15 logic 8.5e-15 latch 6.1e-15 cross 3.0e-15}
+    plate {wiring 65.1e-15 switch 4e-6 ends {on 1 off 4} pin {on 1 off 4} transfer 2 tie 2}
+    nor {nfet {width 0.5e-6 length 0.15e-6} pfet {width 2e-6 length 0.15e-6}}
+    load 10e-15
+    edge 0.5e-9
     search {
         lengths {0.35e-6 0.5e-6 0.75e-6 1e-6 2e-6 4e-6}
         fingers {1 2 3 4}

@@ -1,16 +1,19 @@
 # The decision-time model against signoff's decision bench on the extracted layout of the sized
-# comparator, at ss_cold and V4. The model has been seen to read 22 to 27 % low at every corner
-# (doc/sizing.md), so the bound of 35 % holds it while a factor of two fails.
-case agreement-decision-ss-cold {
+# comparator, at V3 and V4, within 15 % at every corner, so a model 20 % off at any one corner fails.
+case agreement-decision {
     set context [gelda::size::context sky130 tables/sky130]
     set sizes [gelda::agree::read_sizes design/sky130/sizes.json]
-    set predicted [dict get [gelda::size::decision $context ss_cold $sizes] time]
-    set measured [expr {1e-9 * [gelda::prove::signoff_value build/signoff/stage1_sky130/spec/values.csv \
-        decision_v4 layout ss_cold]}]
-    set ratio [expr {$predicted / $measured}]
-    puts [format "      predicted %.2f ns, signoff %.2f ns, ratio %.3f" [expr {$predicted * 1e9}] \
-        [expr {$measured * 1e9}] $ratio]
-    check {abs($ratio - 1) <= 0.35} "the decision-time model is off by more than 35 %"
+    foreach corner [gelda::size::corners $context] {
+        set predicted [dict get [gelda::size::decision $context $corner $sizes] time]
+        foreach row {decision_v3 decision_v4} {
+            set measured [expr {1e-9 * [gelda::prove::signoff_value build/signoff/stage1_sky130/spec/values.csv \
+                $row layout $corner]}]
+            set ratio [expr {$predicted / $measured}]
+            puts [format "      %-7s %s: predicted %.2f ns, signoff %.2f ns, ratio %.3f" $corner $row \
+                [expr {$predicted * 1e9}] [expr {$measured * 1e9}] $ratio]
+            check {abs($ratio - 1) <= 0.15} "$corner $row: the decision-time model is off by more than 15 %"
+        }
+    }
 }
 
 # The area model is the generator's floorplan, so it must give signoff's LVS area exactly.

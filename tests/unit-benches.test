@@ -161,3 +161,63 @@ case unit-decision-stub {
         check {[near $value 0 0.05]} "$name = $value ns; the stub decides at the LAT edge"
     }
 }
+
+# OFFSET BEHIND SOURCE IMPEDANCES
+# The source bench on the stub comparator, with the stub ladder and selectors of tests/cases.
+# Its taps sit tap_v above their targets, which the figure must not count.
+proc source_run {name offset_v tap_v {ladder 1}} {
+    set dir [file join build tests $name]
+    file delete -force $dir
+    set models [list ".param stub_vos=$offset_v" ".param stub_jump=0" ".param stub_hold=0" \
+        ".param stub_late=0" ".param stub_split=0" ".param stub_tap=$tap_v"]
+    if {$ladder} {
+        lappend models ".include [file normalize tests/cases/stub_source.spice]"
+    }
+    set deck [gelda::prove::bench_deck benches/sky130/offset_source.spice [join $models \n] \
+        [file normalize tests/cases/stub_comp.spice] 1 1.8]
+    return [gelda::spice::run $dir run $deck]
+}
+
+# Reference voltage of each break, as the bench prints it.
+proc source_references {output} {
+    set references [dict create]
+    foreach {- index value} [regexp -all -inline -line {^reference of v(\d) at (\S+) V$} $output] {
+        dict set references $index $value
+    }
+    return $references
+}
+
+case unit-source-tap-error-positive {
+    set figures [gelda::spice::figures [source_run source_pos 0.73e-3 3e-3] $names]
+    dict for {name value} $figures {
+        check {[near $value [grid_mv 0.73e-3] 1e-4]} "$name = $value, expected [grid_mv 0.73e-3]"
+    }
+}
+
+case unit-source-tap-error-negative {
+    set figures [gelda::spice::figures [source_run source_neg -2.31e-3 -4e-3] $names]
+    dict for {name value} $figures {
+        check {[near $value [grid_mv -2.31e-3] 1e-4]} "$name = $value, expected [grid_mv -2.31e-3]"
+    }
+}
+
+# Each break must read its own tap: V1 to V3 through the low selectors, V5 to V7 through the high
+# ones, and V4 directly. The operating point stops within a few uV, against 2 mV of tap error and
+# at least 57 mV between taps.
+case unit-source-references {
+    set references [source_references [source_run source_taps 0 2e-3]]
+    check {[lsort [dict keys $references]] eq {1 2 3 4 5 6 7}} "references printed for [dict keys $references]"
+    dict for {index value} $references {
+        set expected [expr {sin($index * 3.14159265358979 / 16) + 2e-3}]
+        check {[near $value $expected 1e-5]} "reference of V$index at $value V, expected $expected"
+    }
+}
+
+case unit-source-past-window {
+    fails {gelda::spice::figures [source_run source_high 10.1e-3 0] $names} "*outside the bisection window*"
+}
+
+case unit-source-no-ladder {
+    set output [source_run source_no_ladder 0.73e-3 0 0]
+    fails {gelda::spice::figures $output $names} "*unknown subckt*ladder*"
+}

@@ -130,6 +130,139 @@ case unit-size-decision-sense {
     }
 }
 
+# DECISION TIME TERMS
+# The gate's charge from VGS = 0 is the inversion charge and the capacitance at VGS = 0 over the
+# same swing, and the droop is that charge of one side over the gate node.
+case unit-size-decision-gate-charge {
+    set path [gelda::size::table $sized_context nfet tt]
+    set base [gelda::size::look $path 1e-6 0.9 0.0 cgg_w]
+    set vgs 0.7
+    set full [gelda::size::gate_charge $path 1e-6 0.9 $vgs]
+    set channel [gelda::size::channel_charge $path 1e-6 0.9 $vgs]
+    check {abs($full - $channel - $base * $vgs) <= 1e-6 * $full} "gate charge $full, inversion $channel, base $base"
+    set node [dict get [gelda::size::offset $sized_context tt $drawn] node]
+    set source [gelda::size::source_level $sized_context tt $drawn $node]
+    set expected [expr {[gelda::size::pair_width $drawn] *
+        [gelda::size::gate_charge $path 1e-6 0.9 [dict get $source vgs]] / $node}]
+    puts [format "      droop at tt: %.1f mV" [expr {[dict get $source droop] * 1e3}]]
+    check {abs([dict get $source droop] / $expected - 1) <= 0.02} "droop [dict get $source droop] V, expected $expected V"
+}
+
+# One side of the pair in triode against a direct ngspice operating point at VDS = 0.05 V.
+case unit-size-decision-pair-resistance {
+    set vgs 0.7
+    set width [gelda::size::pair_width $drawn]
+    set direct [gelda::gmid::operating_point [dict get $sized_context kit] nfet tt 1e-6 0.05 $vgs \
+        build/tests/size_pair_triode]
+    set expected [expr {0.05 / ($width * [dict get $direct id_w])}]
+    set resistance [gelda::size::pair_resistance [gelda::size::table $sized_context nfet tt] 1e-6 $width $vgs]
+    puts [format "      pair in triode at tt: model %.0f ohm, ngspice %.0f ohm" $resistance $expected]
+    check {abs($resistance / $expected - 1) <= 0.02} "pair resistance $resistance ohm, ngspice $expected ohm"
+}
+
+# The bench load on D and DB is charged once by the NOR's NMOS and once by its two PMOS in series.
+case unit-size-decision-logic-load {
+    set path_n [gelda::size::table $sized_context nfet tt]
+    set path_p [gelda::size::table $sized_context pfet tt]
+    set current_n [expr {0.5e-6 * [gelda::size::look $path_n 0.15e-6 0.9 1.8 id_w]}]
+    set current_p [expr {0.5 * 2e-6 * [gelda::size::look $path_p 0.15e-6 0.9 1.8 id_w]}]
+    set heavier $sized_context
+    dict set heavier comparator load [expr {[dict get $sized_context comparator load] + 10e-15}]
+    set step [expr {[gelda::size::logic_delay $heavier tt] - [gelda::size::logic_delay $sized_context tt]}]
+    set expected [expr {10e-15 * 0.9 * (1 / $current_n + 1 / $current_p)}]
+    check {abs($step / $expected - 1) <= 1e-6} "10 fF more on D costs $step s, expected $expected s"
+}
+
+# Hand calculation of the regeneration from the returned terms. At tt the outputs fall by |VTp|
+# before the latch has regenerated, and at ss_cold, where |VTp| is 1.08 V, it decides before.
+case unit-size-decision-regeneration {
+    set latch_n [dict get $sized_context comparator latch_nmos]
+    foreach {corner branch} {tt late ss_cold early} {
+        set decision [gelda::size::decision $sized_context $corner $drawn]
+        set vdd [dict get [gelda::size::corner $sized_context $corner] vdd]
+        set moving [expr {[dict get $decision output] + [dict get $decision drain]}]
+        set half [dict get $decision current]
+        set vtp [gelda::size::threshold $sized_context pfet $corner \
+            [dict get $sized_context comparator latch_pmos length]]
+        check {abs([dict get $decision together] / ($moving * $vtp / $half) - 1) <= 1e-9} \
+            "$corner: fall by |VTp| [dict get $decision together] s"
+        set share [expr {$half * [dict get $decision output] / $moving}]
+        set gm [expr {$share * [dict get [gelda::size::bias $sized_context nfet $corner [dict get $latch_n width] \
+            [dict get $latch_n length] $share [expr {$vdd / 2}]] gm_id]}]
+        set tau [expr {$moving * (1 + $gm * [dict get $decision resistance]) / $gm}]
+        check {abs([dict get $decision tau] / $tau - 1) <= 1e-9} "$corner: tau [dict get $decision tau] s, expected $tau s"
+        set total [expr {[dict get $decision fall] + [dict get $decision integration] +
+            [dict get $decision regeneration] + [dict get $decision stages]}]
+        check {abs([dict get $decision time] / $total - 1) <= 1e-12} "$corner: the time is not the sum of its terms"
+        if {$branch eq "early"} {
+            check {[dict get $decision late] == 0 && [dict get $decision regeneration] < [dict get $decision together]} \
+                "$corner: the latch must decide before the PMOS turns on"
+        } else {
+            check {[dict get $decision late] > 0 && [dict get $decision regeneration] > [dict get $decision together]} \
+                "$corner: the PMOS must turn on before the latch decides"
+        }
+    }
+}
+
+# Without a LAT edge the common source falls at the saturated tail current, and a slower edge
+# makes a slower decision.
+case unit-size-decision-edge-fall {
+    set sharp $sized_context
+    dict set sharp comparator edge 0.0
+    set decision [gelda::size::decision $sharp tt $drawn]
+    set tail [dict get $sized_context comparator tail]
+    set saturated [expr {[dict get $tail width] * [gelda::size::look [gelda::size::table $sized_context nfet tt] \
+        [dict get $tail length] 0.9 1.8 id_w]}]
+    set expected [expr {[dict get $decision common] * (1.8 - [dict get $decision source]) / $saturated}]
+    check {abs([dict get $decision fall] / $expected - 1) <= 1e-9} "fall [dict get $decision fall] s, expected $expected s"
+    set slow $sized_context
+    dict set slow comparator edge 2e-9
+    foreach corner [gelda::size::corners $sized_context] {
+        check {[dict get [gelda::size::decision $slow $corner $drawn] time] >
+            [dict get [gelda::size::decision $sized_context $corner $drawn] time]} "$corner: a slower edge is not slower"
+    }
+}
+
+# A kit without the wiring of the common source or the bench's load on D must fail.
+case unit-size-decision-missing-fact {
+    set context $sized_context
+    dict unset context comparator wiring source
+    fails {gelda::size::decision $context tt $drawn} "*source*"
+    set context $sized_context
+    dict unset context comparator load
+    fails {gelda::size::decision $context tt $drawn} "*load*"
+}
+
+# More droop must slow the comparator at every corner, whichever is evaluated first. The gate
+# node is halved inside the source level only, which doubles the droop's share of the charge.
+case unit-size-decision-droop-sense {
+    rename gelda::size::source_level gelda::size::source_level_kept
+    proc gelda::size::source_level {context corner sizes node} {
+        return [gelda::size::source_level_kept $context $corner $sizes [expr {$node * $::droop_scale}]]
+    }
+    set times [dict create]
+    set code [catch {
+        foreach order {{1 0.5} {0.5 1}} {
+            foreach scale $order {
+                set ::droop_scale $scale
+                foreach corner [gelda::size::corners $sized_context] {
+                    set decision [gelda::size::decision $sized_context $corner $drawn]
+                    dict set times $corner $scale [list [dict get $decision droop] [dict get $decision time]]
+                }
+            }
+        }
+    } message]
+    rename gelda::size::source_level {}
+    rename gelda::size::source_level_kept gelda::size::source_level
+    check {$code == 0} $message
+    dict for {corner pair} $times {
+        lassign [dict get $pair 1] droop time
+        lassign [dict get $pair 0.5] more slower
+        check {$more > $droop} "$corner: half the node does not droop more"
+        check {$slower > $time} "$corner: more droop is not slower"
+    }
+}
+
 # FRESH AGAINST COMMITTED
 case unit-size-differences {
     set objects {pair}

@@ -347,10 +347,10 @@ proc gelda::size::offset {context corner sizes} {
 
 # DECISION TIME
 # LAT first pulls the common source down from its precharge until the tail, now in triode,
-# carries what the pair passes with its gates near VCM. From then each side carries half that
-# current: the drains fall by the latch NMOS threshold, then drains and outputs together by the
-# PMOS threshold, the latch regenerates from the integrated difference to half the supply, and
-# the output stages follow.
+# carries what the pair passes with its gates near VCM, less the droop of the floating gates.
+# The tail then passes the pair's inversion charge and the drains fall by the latch NMOS
+# threshold. From there the NMOS latch regenerates the drains' integrated difference to half the
+# supply, and the output logic follows.
 proc gelda::size::source_level {context corner sizes node} {
     set comparator [dict get $context comparator]
     set vdd [dict get [corner $context $corner] vdd]
@@ -361,7 +361,7 @@ proc gelda::size::source_level {context corner sizes node} {
     set width [pair_width $sizes]
     set length [dict get $sizes pair length]
     set droop 0.0
-    for {set pass 0} {$pass < 4} {incr pass} {
+    for {set pass 0} {$pass < 6} {incr pass} {
         set gate [expr {$vcm - $droop}]
         set low 0.05
         set high [expr {$gate - 0.05}]
@@ -378,15 +378,30 @@ proc gelda::size::source_level {context corner sizes node} {
             }
         }
         set level [expr {0.5 * ($low + $high)}]
-        set droop [expr {[channel_charge $pair_path $length [expr {$vdd / 2}] [expr {$gate - $level}]] *
+        set droop [expr {[gate_charge $pair_path $length [expr {$vdd / 2}] [expr {$gate - $level}]] *
             $width / $node}]
     }
+    set vgs [expr {$gate - $level}]
     return [dict create level $level current [expr {[dict get $tail width] * [look \
-        $tail_path [dict get $tail length] $level $vdd id_w]}] vgs [expr {$gate - $level}] droop $droop]
+        $tail_path [dict get $tail length] $level $vdd id_w]}] vgs $vgs droop $droop \
+        channel [expr {$width * [channel_charge $pair_path $length [expr {$vdd / 2}] $vgs]}]]
 }
 
-# The charge per width that a device's gate takes from VGS = 0 to a VGS, beyond what its
-# capacitance at VGS = 0 holds. On the floating gate it comes from Cs, which pulls the gate down.
+# The charge per width that a device's gate takes from VGS = 0 to a VGS. The pair is off while
+# its source sits at VDD, so as the source falls the gate takes all of it from Cs, which pulls
+# the gate down. The coupling through the overlaps while VGS is still negative is left out.
+proc gelda::size::gate_charge {path length vds vgs} {
+    set steps 8
+    set charge 0.0
+    for {set step 0} {$step < $steps} {incr step} {
+        set level [expr {($step + 0.5) * $vgs / $steps}]
+        set charge [expr {$charge + [look $path $length $vds $level cgg_w] * $vgs / $steps}]
+    }
+    return $charge
+}
+
+# The part of that charge beyond what the capacitance at VGS = 0 holds: the inversion charge,
+# whose electrons enter the channel through the source, so the tail passes it.
 proc gelda::size::channel_charge {path length vds vgs} {
     set steps 8
     set base [look $path $length $vds 0.0 cgg_w]
@@ -396,6 +411,13 @@ proc gelda::size::channel_charge {path length vds vgs} {
         set charge [expr {$charge + ([look $path $length $vds $level cgg_w] - $base) * $vgs / $steps}]
     }
     return $charge
+}
+
+# One side of the pair in triode with its drain near the source, as it sits while the latch
+# regenerates.
+proc gelda::size::pair_resistance {path length width vgs} {
+    set vds 0.05
+    return [expr {$vds / ($width * [look $path $length $vds $vgs id_w])}]
 }
 
 proc gelda::size::decision {context corner sizes {input {}}} {
@@ -409,18 +431,22 @@ proc gelda::size::decision {context corner sizes {input {}}} {
     set offset [offset $context $corner $sizes]
     set source [source_level $context $corner $sizes [dict get $offset node]]
     set half [expr {[dict get $source current] / 2}]
+    set tail [dict get $comparator tail]
     set latch_n [dict get $comparator latch_nmos]
     set latch_p [dict get $comparator latch_pmos]
     set precharge [dict get $comparator precharge]
     set path_n [table $context nfet $corner]
     set path_p [table $context pfet $corner]
     set pair_path [table $context [dict get $comparator pair] $corner]
+    set tail_path [table $context [dict get $tail device] $corner]
     set mid [expr {$vdd / 2}]
     set gm_id [look $pair_path $length $mid [dict get $source vgs] gm_id]
 
     # node capacitances
-    set common [expr {$width * ([look $pair_path $length $mid [dict get $source vgs] cgg_w] +
-        [look $pair_path $length $mid 0.0 cdd_w])}]
+    set common [expr {$width * [look $pair_path $length $mid 0.0 cdd_w] +
+        [dict get $tail width] * [look $tail_path [dict get $tail length] $mid 0.0 cdd_w] +
+        [dict get $precharge width] * [look $path_p [dict get $precharge length] $mid 0.0 cdd_w] +
+        [dict get $comparator wiring source]}]
     set drain [expr {$width * [look $pair_path $length $mid [dict get $source vgs] cdd_w] +
         [dict get $latch_n width] * [look $path_n [dict get $latch_n length] $mid 0.0 cdd_w] +
         [dict get $precharge width] * [look $path_p [dict get $precharge length] $mid 0.0 cdd_w] +
@@ -433,33 +459,61 @@ proc gelda::size::decision {context corner sizes {input {}}} {
         [inverter_input $context $corner] + [dict get $comparator wiring output]}]
 
     # common source
-    set tail [dict get $comparator tail]
-    set saturated [expr {[dict get $tail width] * [look [table $context \
-        [dict get $tail device] $corner] [dict get $tail length] $mid $vdd id_w]}]
-    set fall [expr {$common * ($vdd - [dict get $source level]) / $saturated}]
+    # The time counts from LAT at half the supply, so the tail's gate is still rising over the
+    # second half of the edge.
+    set saturated [expr {[dict get $tail width] * [look $tail_path [dict get $tail length] $mid $vdd id_w]}]
+    set edge [expr {[dict get $comparator edge] / 2}]
+    set steps 8
+    set rising 0.0
+    for {set step 0} {$step < $steps} {incr step} {
+        set gate [expr {$mid + ($step + 0.5) * ($vdd - $mid) / $steps}]
+        set rising [expr {$rising + [dict get $tail width] *
+            [look $tail_path [dict get $tail length] $mid $gate id_w] / $steps}]
+    }
+    set charge [expr {$common * ($vdd - [dict get $source level])}]
+    if {$rising * $edge >= $charge} {
+        set fall [expr {$charge / $rising}]
+    } else {
+        set fall [expr {$edge + ($charge - $rising * $edge) / $saturated}]
+    }
 
     # integration
     set vtn [threshold $context nfet $corner [dict get $latch_n length]]
-    set vtp [threshold $context pfet $corner [dict get $latch_p length]]
-    set integration [expr {($drain * $vtn + ($drain + $output) * $vtp) / $half}]
+    set integration [expr {([dict get $source channel] + $drain * $vtn) / $half}]
 
     # regeneration
-    set gm_n [expr {$half * [dict get [bias $context nfet $corner [dict get $latch_n width] \
-        [dict get $latch_n length] $half $mid] gm_id]}]
-    set gm_p [expr {$half * [dict get [bias $context pfet $corner [dict get $latch_p width] \
-        [dict get $latch_p length] $half $mid] gm_id]}]
-    set tau [expr {$output / ($gm_n + $gm_p)}]
+    # The drains and outputs first fall together by |VTp| before the PMOS latch turns on. Meanwhile
+    # the latch NMOS carries the outputs' share of the side's current, and its difference moves
+    # both nodes, over the pair in triode. Once the drains sit on the source, the whole side's
+    # current flows in the latch NMOS, which regenerates the outputs alone. The PMOS latch is then
+    # only at its threshold and is left out.
+    set vtp [threshold $context pfet $corner [dict get $latch_p length]]
+    set moving [expr {$output + $drain}]
+    set share [expr {$half * $output / $moving}]
+    set gm_share [expr {$share * [dict get [bias $context nfet $corner [dict get $latch_n width] \
+        [dict get $latch_n length] $share $mid] gm_id]}]
+    set resistance [pair_resistance $pair_path $length $width [dict get $source vgs]]
+    set tau [expr {$moving * (1 + $gm_share * $resistance) / $gm_share}]
+    set together [expr {$moving * $vtp / $half}]
     set alpha [dict get $offset alpha]
-    set start [expr {$alpha * $gm_id * ($vtn + $vtp) * $input}]
-    set regeneration [expr {$tau * log($mid / $start)}]
+    set start [expr {$alpha * $gm_id * $vtn * $input}]
+    if {$tau * log($mid / $start) <= $together} {
+        set regeneration [expr {$tau * log($mid / $start)}]
+        set late 0.0
+    } else {
+        set gm_n [expr {$half * [dict get [bias $context nfet $corner [dict get $latch_n width] \
+            [dict get $latch_n length] $half $mid] gm_id]}]
+        set late [expr {$output * (1 + $gm_n * $resistance) / $gm_n}]
+        set regeneration [expr {$together + $late * log($mid / ($start * exp($together / $tau)))}]
+    }
 
-    # output stages
-    set stages [expr {[dict get $comparator stages] * [stage_delay $context $corner]}]
+    # output logic
+    set stages [logic_delay $context $corner]
     set total [expr {$fall + $integration + $regeneration + $stages}]
     return [dict create time $total fall $fall integration $integration regeneration $regeneration \
         stages $stages tau $tau current $half source [dict get $source level] \
-        droop [dict get $source droop] drain $drain \
-        output $output common $common]
+        droop [dict get $source droop] drain $drain output $output common $common \
+        channel [dict get $source channel] resistance $resistance late $late together $together]
 }
 
 proc gelda::size::inverter_input {context corner} {
@@ -472,17 +526,32 @@ proc gelda::size::inverter_input {context corner} {
     return $total
 }
 
-# One inverter of the output logic driving another: its input capacitance charged by the mean
-# of its two devices' currents over half the supply.
-proc gelda::size::stage_delay {context corner} {
+# The path from a latch output to D and DB apart: its inverter pulls up the SR latch's and the
+# completion gate's NOR inputs, one NOR pulls its output down, and the other then pulls up
+# through its two PMOS in series. Each node swings half the supply on its load: gate inputs,
+# drains, wiring, and the coupling of D to DB twice, since the two move apart.
+proc gelda::size::logic_delay {context corner} {
+    set comparator [dict get $context comparator]
     set vdd [dict get [corner $context $corner] vdd]
-    set load [expr {2 * [inverter_input $context $corner]}]
-    set current 0.0
-    dict for {device facts} [dict get $context comparator inverter] {
-        set current [expr {$current + 0.5 * [dict get $facts width] * [look \
-            [table $context $device $corner] [dict get $facts length] [expr {$vdd / 2}] $vdd id_w]}]
+    set mid [expr {$vdd / 2}]
+    set wiring [dict get $comparator wiring]
+    foreach gate {inverter nor} {
+        foreach type {nfet pfet} {
+            set facts [dict get $comparator $gate $type]
+            set path [table $context $type $corner]
+            set ${gate}_${type} [dict create \
+                input [expr {[dict get $facts width] * [look $path [dict get $facts length] $mid $mid cgg_w]}] \
+                drain [expr {[dict get $facts width] * [look $path [dict get $facts length] $mid 0.0 cdd_w]}] \
+                current [expr {[dict get $facts width] * [look $path [dict get $facts length] $mid $vdd id_w]}]]
+        }
     }
-    return [expr {$load * $vdd / 2 / $current}]
+    set nor_input [expr {[dict get $nor_nfet input] + [dict get $nor_pfet input]}]
+    set inverted [expr {[dict get $wiring logic] + 2 * $nor_input + [dict get $inverter_nfet drain] +
+        [dict get $inverter_pfet drain]}]
+    set latched [expr {[dict get $comparator load] + [dict get $wiring latch] + 2 * [dict get $wiring cross] +
+        $nor_input + 2 * [dict get $nor_nfet drain] + [dict get $nor_pfet drain]}]
+    return [expr {$mid * ($inverted / [dict get $inverter_pfet current] + $latched / [dict get $nor_nfet current] +
+        $latched / (0.5 * [dict get $nor_pfet current]))}]
 }
 
 # WORST CORNERS
@@ -799,7 +868,8 @@ proc gelda::size::predicted_objects {corners} {
     return [concat {offset_sigma offset_corners decision_corners} \
         [lmap corner $corners {string cat offset_corners/ $corner}] \
         {stage stage/ladder stage/ladder/rt_card stage/ladder/rt_sim {stage/ladder/taps[]}
-        {stage/ladder/sigmas[]} stage/mux stage/settle {stage/settle/worst_step[]} stage/supply}]
+        {stage/ladder/sigmas[]} stage/mux stage/settle {stage/settle/worst_step[]} stage/supply stage/timeline stage/line {stage/line/worst_step[]}} \
+        [lmap corner $corners {string cat stage/timeline/ $corner}]]
 }
 
 # PREDICTIONS
@@ -828,14 +898,14 @@ proc gelda::size::predict {context sizes} {
 
 # STAGE
 # The ladder and mux are sized together through the settling model of the two 1 pF loads. The
-# muxes close at close after the clock edge (R23), the loads must settle within the settle
-# row, and the chosen mux is the one that lets the ladder's RT at ss_cold be largest, so that
-# the fast corner draws least. RT is then taken a margin below that largest value. A tap's
+# muxes close when the stage's time line at ss_cold allows (R23, R28), which itself depends on
+# RT through the reference settling. The loads must settle within the settle row, and the
+# chosen mux is the one that lets the ladder's RT at ss_cold be largest, so that the fast
+# corner draws least. RT is then taken a margin below that largest value. A tap's
 # mismatch sigma is held to half of the 2 mV offset row, so that it widens the spread of a
 # comparator at that row by at most 12 % in quadrature.
 namespace eval gelda::size {
     variable stage {
-        close 20e-9
         closes {10e-9 20e-9 30e-9 40e-9 50e-9 60e-9}
         muxes {1e3 2e3 4e3}
         targets {600 800 1000 1250 1500 2000 2500 3000 4000 5000}
@@ -911,14 +981,51 @@ proc gelda::size::choose_mux {rows} {
     return $chosen
 }
 
+# The timing facts of one mux record: its selector gate, a driver for the three reference
+# selectors, and the load and driver of the 4:1 switches' heavier control, sized as the mux
+# sizes its own.
+proc gelda::size::stage_design {context record} {
+    set kit [dict get $context kit]
+    set tables [dict get $context tables]
+    set switches [file join $tables switch.csv]
+    set first [dict get $record first]
+    set parts [dict create selector $first extender $first bound [dict get $record bound] \
+        dummy [dict get $record dummy]]
+    set nets [gelda::mux::nets $parts]
+    set load [expr {max([gelda::mux::net_load $switches $gelda::mux::corner [dict get $nets S]],
+        [gelda::mux::net_load $switches $gelda::mux::corner [dict get $nets S_B]])}]
+    set driver [gelda::mux::driver $kit $tables $load]
+    return [dict create selector $first selector_driver [gelda::timeline::selector_driver $context $first] \
+        mux_load $load mux_driver [dict create nwidth [dict get $driver nwidth] pwidth [dict get $driver pwidth]]]
+}
+
+# The supply row's limit, read from the specification.
+proc gelda::size::supply_limit {path} {
+    foreach table [toml $path] {
+        lassign $table kind fields
+        if {$kind eq "spec" && [dict exists $fields name] && [dict get $fields name] eq "supply"} {
+            if {![dict exists $fields max]} {
+                error "specification $path has a supply row without a max"
+            }
+            set max [dict get $fields max]
+            if {![string is double -strict $max] || $max <= 0} {
+                error "specification $path has a supply max of '$max', not a positive number"
+            }
+            return [expr {$max * 1e-6}]
+        }
+    }
+    error "specification $path has no supply row"
+}
+
 proc gelda::size::stage {context sizes limit folder} {
     variable stage
+    variable budget
     set kit [dict get $context kit]
     set tables [dict get $context tables]
     set switches [file join $tables switch.csv]
     set resistors [file join $tables resistor.csv]
     set corner [dict get $stage corner]
-    set close [dict get $stage close]
+    set close [dict get $budget settling decision]
     set tolerance [dict get $stage tolerance]
     set fs [dict get $kit fs]
 
@@ -929,7 +1036,12 @@ proc gelda::size::stage {context sizes limit folder} {
     set breaks [dict get $figures breaks]
     set shares [dict get $figures shares]
     set cold [expr {[dict get $figures corners $corner card] / [dict get $figures rt]}]
-    set spreads [list [dict get $figures spread sim] [dict get $figures spread card]]
+    # The loads settle on the card's RT at ss_cold, so the fast corner's current is taken from
+    # there: to signoff's RT at the fast corner, which lacks the card's temperature coefficient,
+    # and to the card's.
+    set fast [dict get $figures spread low]
+    set spreads [list [expr {[dict get $figures corners $corner card] / [dict get $figures corners $fast sim]}] \
+        [expr {[dict get $figures corners $corner card] / [dict get $figures corners $fast card]}]]
     set plate [plate $context $sizes $corner]
 
     # mux candidates through the settling model
@@ -955,19 +1067,86 @@ proc gelda::size::stage {context sizes limit folder} {
     set nominal [expr {$cold_rt / $cold}]
     set ladder [gelda::ladder::size $kit $resistors $nominal [file join $folder ladder] \
         -sigma [dict get $stage tap_sigma]]
-    set network [stage_network $shares $fs [dict get $ladder figures corners $corner card] \
+    set corners [dict get $ladder figures corners]
+    set network [stage_network $shares $fs [dict get $corners $corner card] \
         [dict get $chosen taps] [dict get $stage load] $chosen]
     set settled [gelda::settle::steps $network $close $tolerance]
+
+    # time line at every corner on the card's RT, and the loads behind the line's close
+    set design [stage_design $context $chosen]
+    set lines [dict create]
+    foreach name [corners $context] {
+        dict set lines $name [gelda::timeline::line $context $sizes $name $design \
+            [dict get $corners $name card] $shares]
+    }
+    set line_close [dict get $lines $corner events close]
+    set line_settled [gelda::settle::steps $network $line_close $tolerance]
+    if {[catch {gelda::timeline::largest_rt $context $sizes $design $network $shares \
+            [dict get $corners $corner card] $tolerance $limit} line_rt options]} {
+        if {[dict get $options -errorcode] ne {GELDA SETTLE NONE}} {
+            return -options $options $line_rt
+        }
+        set line_rt {}
+    }
 
     # mux sizes and drive supply of the chosen target
     set mux [gelda::mux::size $kit $switches $tables [dict get $chosen target] -limit 1 \
         -runs [file join $folder mux]]
     return [dict create ladder $ladder mux $mux chosen $chosen rows $rows tradeoff $tradeoff \
-        spreads $spreads settled $settled close $close fs $fs]
+        spreads $spreads settled $settled close $close fs $fs lines $lines design $design \
+        line_settled $line_settled line_rt $line_rt cold $cold]
+}
+
+# SUPPLY OF THE STAGE
+# Every block's mean current at the fast corner and 10 MS/s, with the ladder at the fast
+# corner's RT as signoff simulates it and with the card's coefficients. The reference selectors
+# are taken to draw three fifths of the mux's D11M charge, since D11M drives three selectors and
+# two extenders of the same size.
+proc gelda::size::stage_supply {context sizes stage} {
+    set kit [dict get $context kit]
+    set fast [gelda::mux::fast_corner $kit]
+    set fs [dict get $kit fs]
+    set figures [dict get $stage ladder figures]
+    set supply [dict get $stage mux supply]
+    set charges [dict get $supply charges]
+    set selectors [expr {0.6 * ([dict get $charges D11M] + [dict get $charges D11M_B]) / 2 * $gelda::timeline::rate}]
+    set comparator [dict get [gelda::supply::comparator $context $fast $sizes] current]
+    set taps [gelda::settle::tap_voltages [dict create shares [dict get $figures shares] fs $fs]]
+    set parts [dict create taps $taps load 1e-12 comparator $comparator mux_drive [dict get $supply current] \
+        selector_drive $selectors]
+    set result [dict create corner $fast]
+    foreach basis {sim card} {
+        dict set parts ladder [expr {$fs / [dict get $figures corners $fast $basis]}]
+        dict set result $basis [gelda::timeline::budget $context $sizes $fast $parts]
+    }
+
+    # at the largest RT that settles behind the time line's close, scaled from the chosen ladder
+    set line_rt [dict get $stage line_rt]
+    if {$line_rt ne {}} {
+        set scale [expr {[dict get $line_rt rt] / [dict get $figures corners ss_cold card]}]
+        dict set parts ladder [expr {$fs / ($scale * [dict get $figures corners $fast sim])}]
+        dict set result line [gelda::timeline::budget $context $sizes $fast $parts]
+    }
+    return $result
+}
+
+# The settling behind the time line's close at ss_cold: at the chosen RT, and the largest RT at
+# ss_cold that settles with its own close, with the supply there. Empty where none settles.
+proc gelda::size::line_figures {stage supply} {
+    lassign [dict get $stage line_settled worst] step time
+    set figures [dict create close [dict get $stage lines ss_cold events close] time $time worst_step $step \
+        largest_rt {} largest_close {} largest_supply {}]
+    set line_rt [dict get $stage line_rt]
+    if {$line_rt ne {}} {
+        dict set figures largest_rt [dict get $line_rt rt]
+        dict set figures largest_close [dict get $line_rt close]
+        dict set figures largest_supply [dict get $supply line total]
+    }
+    return $figures
 }
 
 # The stage's figures for predicted.json, in SI units.
-proc gelda::size::stage_figures {stage} {
+proc gelda::size::stage_figures {stage supply} {
     set figures [dict get $stage ladder figures]
     set rt_card [dict create]
     set rt_sim [dict create]
@@ -977,8 +1156,12 @@ proc gelda::size::stage_figures {stage} {
     }
     lassign [dict get $stage settled worst] step time
     set chosen [dict get $stage chosen]
-    set fs [dict get $stage fs]
-    set fast [dict get $figures spread low]
+    set timeline [dict create]
+    dict for {name line} [dict get $stage lines] {
+        dict set timeline $name [dict merge [dict get $line events] \
+            [dict create reference_settling [dict get $line reference] gate_delay [dict get $line delay]]]
+    }
+    set items [dict get $supply sim items]
     return [dict create \
         ladder [dict create rt [dict get $figures rt] rt_card $rt_card rt_sim $rt_sim \
             taps [dict get $figures taps] sigmas [dict get $figures sigmas] \
@@ -987,17 +1170,22 @@ proc gelda::size::stage_figures {stage} {
             intermediate_f [dict get $chosen nodes intermediate capacitance] \
             load_f [dict get $chosen nodes load capacitance] largest_rt [dict get $chosen rt]] \
         settle [dict create close [dict get $stage close] time $time worst_step $step] \
-        supply [dict create ladder_sim [expr {$fs / [dict get $rt_sim $fast]}] \
-            ladder_card [expr {$fs / [dict get $rt_card $fast]}] \
-            drive [dict get $stage mux supply current] drive_corner [dict get $stage mux supply corner]]]
+        timeline $timeline line [line_figures $stage $supply] \
+        supply [dict create corner [dict get $supply corner] \
+            ladder_sim [dict get $items ladder] ladder_card [dict get $supply card items ladder] \
+            comparators [dict get $items comparators] reference_plates [dict get $items reference_plates] \
+            loads [dict get $items loads] drive [dict get $items mux_drive] \
+            selector_drive [dict get $items selector_drive] logic [dict get $items logic] \
+            vcm [dict get $items vcm] total_sim [dict get $supply sim total] \
+            total_card [dict get $supply card total]]]
 }
 
-proc gelda::size::report_stage {kitname stage} {
+proc gelda::size::report_stage {kitname stage supply limit} {
     set figures [dict get $stage ladder figures]
     lassign [dict get $stage spreads] sim card
     puts "ladder and mux for $kitname"
-    puts [format "  RT spread between ss_cold and the fast corner: %.3f as signoff simulates it, %.3f with the card's coefficients" $sim $card]
-    puts "  largest RT at ss_cold settling both loads to 2 mV in 100 ns, and the fast-corner ladder current (signoff's spread / the card's)"
+    puts [format "  RT at ss_cold with the card's coefficients over RT at the fast corner: %.3f as signoff simulates it, %.3f with the card's" $sim $card]
+    puts "  largest RT at ss_cold settling both loads to 2 mV in 100 ns, and the fast-corner ladder current (signoff's models / the card's)"
     puts "  ideal mux of R_mux on the chosen taps and loads:"
     foreach row [dict get $stage tradeoff] {
         if {[dict get $row rt] eq ""} {
@@ -1049,7 +1237,54 @@ proc gelda::size::report_stage {kitname stage} {
     puts [format "  switch drive %.2f uA at 10 MS/s at %s" [expr {[dict get $stage mux supply current] * 1e6}] \
         [dict get $stage mux supply corner]]
     lassign [dict get $stage settled worst] step time
-    puts [format "  settle at ss_cold: %.1f ns, worst step %s" [expr {$time * 1e9}] [join $step " to "]]
+    puts [format "  settle at ss_cold with the mux closing at %.0f ns: %.1f ns, worst step %s" \
+        [expr {[dict get $stage close] * 1e9}] [expr {$time * 1e9}] [join $step " to "]]
+
+    # time line
+    set lines [dict get $stage lines]
+    set corners [dict keys $lines]
+    puts "time line of $kitname with the chosen ladder, mux and comparators, the card's RT at each corner"
+    puts [gelda::timeline::report $lines $corners]
+    foreach name $corners {
+        set line [dict get $lines $name]
+        puts [format "  %s: gate %.0f ps, decision %.2f ns, plate transfer %.2f ns, references %.2f ns after %s" \
+            $name [expr {[dict get $line delay] * 1e12}] [expr {[dict get $line decision] * 1e9}] \
+            [expr {[dict get $line transfer] * 1e9}] [expr {[dict get $line reference] * 1e9}] [dict get $line direction]]
+    }
+    set close [dict get $lines ss_cold events close]
+    lassign [dict get $stage line_settled worst] line_step line_time
+    puts [format "  the mux closes at %.1f ns at ss_cold against the %.0f ns that the ladder and mux are sized for; the worst step then takes %.1f ns (%s)" \
+        [expr {$close * 1e9}] [expr {[dict get $stage close] * 1e9}] [expr {$line_time * 1e9}] [join $line_step " to "]]
+
+    # supply
+    set corner [dict get $supply corner]
+    puts "supply at $corner and 10 MS/s, VIN alternating between segments 0 and 7 (uA; ladder as signoff simulates it, and with the card's coefficients)"
+    set labels {comparators "comparators, four" reference_plates "reference plates from the ladder" \
+        loads "1 pF loads from the ladder" mux_drive "mux switch drive" selector_drive "reference selector drive" \
+        logic "timing logic (estimate)" vcm "VCM divider (estimate)" ladder "ladder"}
+    dict for {item label} $labels {
+        puts [format "  %-34s %7.2f %7.2f" $label [expr {[dict get $supply sim items $item] * 1e6}] \
+            [expr {[dict get $supply card items $item] * 1e6}]]
+    }
+    set total [dict get $supply sim total]
+    puts [format "  %-34s %7.2f %7.2f, limit %.0f" total [expr {$total * 1e6}] \
+        [expr {[dict get $supply card total] * 1e6}] [expr {$limit * 1e6}]]
+    if {$total > $limit} {
+        puts [format "  over the supply row by %.1f uA; within it the ladder could take %.1f uA" \
+            [expr {($total - $limit) * 1e6}] [expr {($limit - $total + [dict get $supply sim items ladder]) * 1e6}]]
+    }
+    set line_rt [dict get $stage line_rt]
+    if {$line_rt eq {}} {
+        puts "  no RT settles the loads by the row behind the time line's close"
+    } else {
+        puts [format "  behind the time line's close the largest RT at ss_cold is %.2f kOhm (mux closed at %.1f ns), and the stage then draws %.1f uA" \
+            [expr {[dict get $line_rt rt] / 1e3}] [expr {[dict get $line_rt close] * 1e9}] \
+            [expr {[dict get $supply line total] * 1e6}]]
+    }
+
+    puts [format "mux close at ss_cold: %.1f ns" [expr {$close * 1e9}]]
+    puts [format "settle at ss_cold: %.1f ns" [expr {$line_time * 1e9}]]
+    puts [format "stage supply at %s: %.1f uA" $corner [expr {$total * 1e6}]]
 }
 
 # RUN
@@ -1122,10 +1357,11 @@ proc gelda::size::run {kitname args} {
     set objects {pair capacitor}
     if {[dict get $options -stage]} {
         set stage [stage $context $sizes [dict get $totals settling] [file join build $kitname stage]]
-        report_stage $kitname $stage
+        set supply [stage_supply $context $sizes $stage]
+        report_stage $kitname $stage $supply [supply_limit [dict get $options -spec]]
         set cells [dict create ladder [dict get $stage ladder ladder] mux [dict get $stage mux sizes]]
         lappend objects ladder {ladder/segments[{}]} {*}[gelda::mux::objects]
-        dict set predicted stage [stage_figures $stage]
+        dict set predicted stage [stage_figures $stage $supply]
     }
 
     # files

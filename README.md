@@ -1,6 +1,6 @@
 # Gelda
 
-Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits and three SKY130 cells of the stage, each sized by the tool from those tables, written by it as an xschem schematic, symbol and benches, drawn by a Magic script from the sizes and judged by the sign-off configuration: the comparator, the resistor ladder and the mux. The ladder and mux are sized together through a settling model of the two 1 pF loads, whose trade-off against the supply row `gelda size` prints (doc/ladder-mux.md). An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
+Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits and three SKY130 cells of the stage, each sized by the tool from those tables, written by it as an xschem schematic, symbol and benches, drawn by a Magic script from the sizes and judged by the sign-off configuration: the comparator, the resistor ladder and the mux. The ladder and mux are sized together through a settling model of the two 1 pF loads, whose trade-off against the supply row `gelda size` prints (doc/ladder-mux.md). It then prints the conversion's time line at every corner and the stage's supply budget, and ends with the mux close and settling time at ss_cold and the stage's supply at ff_hot (doc/reference-path.md). With today's comparators the muxes close at 64 ns instead of 20 ns and the stage would draw about 180 uA, so the settle and supply rows stay in signoff/pending. An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
 
 ## Set-up
 
@@ -26,7 +26,7 @@ The machine image carries these tools. Where one is missing, `.ci/run` installs 
 | target | does |
 |---|---|
 | `make tables` | `gelda characterise sky130` and `gelda characterise sg13g2`, which rewrite the committed tables in tables/ |
-| `make size KIT=sky130` | `gelda size sky130`, which rewrites design/sky130/sizes.json and predicted.json and prints the budget split, the ladder and mux trade-off and the chosen sizes |
+| `make size KIT=sky130` | `gelda size sky130`, which rewrites design/sky130/sizes.json and predicted.json and prints the budget split, the ladder and mux trade-off, the chosen sizes, the time line and the supply budget |
 | `make agreement KIT=sky130` | sizes, writes, draws and signs off the five variants of design/sky130/variants.txt, then `gelda agree sky130` prints predicted against measured offset and area, and fails unless four of five agree within 25 %. `./gelda agree sky130` alone rewrites the committed study record, design/sky130/agreement.json, which holds each variant's sizes and measured figures, so that `gelda agree sky130 -record design/sky130/agreement.json -out FOLDER` compares them again without the study's build |
 | `make build KIT=sky130` | `gelda write sky130` where the sizes have changed, then xschem netlists into build/sky130/netlist and Magic GDS into build/sky130/gds |
 | `make signoff KIT=sky130` | `signoff run signoff/stage1_sky130.toml` |

@@ -26,4 +26,4 @@ The area agrees exactly, because the area model is the generator's floorplan. No
 
 ## Decision time
 
-The decision-time model is compared with signoff's decision bench on the extracted layout of the sized comparator (tests/agreement-decision.test). In the run of `signoff run signoff/stage1_sky130.toml` and our tests at commit b088152 it predicted 4.33 ns at ss_cold and V4 against 5.77 ns measured, a ratio of 0.751, inside the test's 35 % bound. The model reads low at every corner (doc/sizing.md).
+The decision-time model is compared with signoff's decision bench on the extracted layout of the sized comparator (tests/agreement-decision.test). Since the model was mended (doc/sizing.md, Decision-time model) the test holds it within 15 % at every corner at V3 and V4. After `signoff run signoff/stage1_sky130.toml` on 23 December 2026 it predicted 5.94 ns at ss_cold and V4 against 5.77 ns measured (1.029), and 0.939 to 1.033 over the four corners.

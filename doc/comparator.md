@@ -1,6 +1,6 @@
 # Comparator (SKY130)
 
-Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind a sampled capacitive input, with an SR latch on its outputs. The schematic is design/sky130/gelda_comp.sch, the layout is drawn by layout/sky130/gelda_comp.tcl, and the benches are benches/sky130/offset.spice and benches/sky130/decision.spice. The schematic, its symbol and the benches are written by `gelda write sky130` from templates in lib/gelda/templates/sky130 and the sizes in design/sky130/sizes.json.
+Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind a sampled capacitive input, with an SR latch on its outputs. The schematic is design/sky130/gelda_comp.sch, the layout is drawn by layout/sky130/gelda_comp.tcl, and the benches are benches/sky130/offset.spice, benches/sky130/decision.spice and benches/sky130/supply.spice. The schematic, its symbol and the benches are written by `gelda write sky130` from templates in lib/gelda/templates/sky130 and the sizes in design/sky130/sizes.json.
 
 ## Ports
 
@@ -51,7 +51,7 @@ So the comparator needs no deep N-well, and no off switch loads a tap through a 
 
 ## Sizing
 
-The input pair and the input capacitors are sized by `gelda size sky130` (doc/sizing.md), which writes design/sky130/sizes.json. `gelda write sky130` writes the schematic, the symbol and both decks from it, and the Magic script draws the layout from the same file, so the three views cannot disagree on a size. The present sizes are four units a side of two fingers of W = 3.10 um, L = 1 um (24.8 um a side), and four MIM plates of 6 um x 6 um a side. They meet the offset target of 1.466 mV at every corner in the tool's model (1.465 mV at ff_hot, 1.362 mV at tt) and a predicted decision time of 4.63 ns at ss_hot. The hand-drawn cell before it had fingers of 4 um, which the model puts at 1.35 mV at ff_hot, in the same area, because the floorplan does not shrink below the cell as first drawn.
+The input pair and the input capacitors are sized by `gelda size sky130` (doc/sizing.md), which writes design/sky130/sizes.json. `gelda write sky130` writes the schematic, the symbol and both decks from it, and the Magic script draws the layout from the same file, so the three views cannot disagree on a size. The present sizes are four units a side of two fingers of W = 3.10 um, L = 1 um (24.8 um a side), and four MIM plates of 6 um x 6 um a side. They meet the offset target of 1.466 mV at every corner in the tool's model (1.465 mV at ff_hot, 1.362 mV at tt) and a predicted decision time of 5.94 ns at ss_cold, its slowest corner in the model. The hand-drawn cell before it had fingers of 4 um, which the model puts at 1.35 mV at ff_hot, in the same area, because the floorplan does not shrink below the cell as first drawn.
 
 The earlier hand estimate scaled Pelgrom terms by sensitivities from `tclsh doc/studies/sensitivity.tcl` (an input pair sensitivity of 1.211, a latch NMOS one of 0.086). That study was run on the hand-drawn schematic and not again. The tool's alpha at tt, 0.746, and its latch gain give 1.34 and 0.090 for the same sensitivities at the present sizes.
 
@@ -85,6 +85,46 @@ Every figure lies within the rows' -1 to +1 mV, against -1.50 to +1.74 mV on the
 
 The second simulation is `gelda prove sky130`. For each of 40 seeds it runs, in one ngspice run and so on one mismatch draw of the schematic, a staircase (the phases at 20 ns, VIN rising 0.25 mV a conversion through V4) and the offset bench as signoff runs it. In the same run of `make test` the staircase read 1.172 mV and the bisection 1.180 mV, a ratio of 0.993 against the bound of sqrt(2) derived in tests/agreement-offset.md. signoff's layout figure at V4 (1.545 mV) is printed beside them and gates nothing, since its draws are other draws on another netlist.
 
+## Offset behind source impedances
+
+In the stage, VIN reaches the comparator through 1 kOhm and the reference through its ladder tap, for the flash also through a reference selector. When a gate's reset switch opens, its charge splits by the impedance on each side, so unequal source impedances on the two plates add an offset that the ideal sources of the offset bench do not show (Gelda design review, R25).
+
+benches/sky130/offset_source.spice runs the search of the offset bench without mismatch in that setting. VIN comes from an ideal source through 1 kOhm. The reference comes from the signed-off `ladder` cell between VREFP = FS and VREFN = 0, so the tap's source resistance follows the corner. For V1 to V3 and V5 to V7 the tap passes through a selector transmission gate sized as the mux's selector, held on, and the off selector from the tap four breaks away sits on the same Rk node, as in the stage. C1 takes V4 directly, and its REFT falls with TRK, while the flash comparators' REFT falls 2 ns later. The offset is counted from the reference node's own DC voltage, so the ladder's tap error is left out. The rows offset_source_v1 to v7 hold it within -1 to +1 mV at every corner, next to offset_nominal_v1 to v7, which stay on the ideal sources.
+
+The reference sees these source resistances at DC (tap and selector, from an operating point with 1 uA into the reference node on the extracted netlists):
+
+| kOhm | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
+|---|---|---|---|---|---|---|---|
+| tt | 1.75 | 2.62 | 2.75 | 2.24 | 1.65 | 0.94 | 0.45 |
+| ss_hot | 2.04 | 3.04 | 3.22 | 2.58 | 2.20 | 1.56 | 0.98 |
+| ss_cold | 2.01 | 3.00 | 3.17 | 2.58 | 2.70 | 2.13 | 1.21 |
+| ff_hot | 1.50 | 2.23 | 2.34 | 1.91 | 1.38 | 0.75 | 0.29 |
+
+`signoff sim signoff/stage1_sky130.toml offsetsource --corner tt,ss_hot,ss_cold,ff_hot` on 23 December 2026, on the extracted comparator and ladder (wire resistance in the ladder), in mV:
+
+| corner | V1 | V2 | V3 | V4 | V5 | V6 | V7 |
+|---|---|---|---|---|---|---|---|
+| tt | -0.64 | -0.61 | -0.41 | +0.45 | +0.25 | +0.45 | +0.57 |
+| ss_hot | -0.41 | -0.37 | -0.21 | +0.41 | +0.25 | +0.41 | +0.53 |
+| ss_cold | -0.29 | -0.29 | -0.21 | +0.37 | -0.29 | -0.25 | -0.10 |
+| ff_hot | -0.57 | -0.53 | -0.21 | +0.57 | +0.72 | +0.996 | +1.15 |
+
+V7 at ff_hot misses offset_source_v7 by 0.15 mV, and V6 at ff_hot holds by one search cell (0.039 mV). The same command with `--schematic` gave -0.14 to +0.29 mV, worst at V7 at ff_hot, so most of the effect comes with the layout's parasitics. One sample took 102 to 122 CPU s a corner on the extracted netlists and 54 to 62 s on the schematic, against 5 to 9 s for the offset bench. The extra time goes to the ladder (149 resistor devices, and about 5,000 wire resistors on the extracted netlist) and the selectors, and was not split further.
+
+The side that causes the miss was found by single-break runs of the same deck at V7 at ff_hot, each with one source replaced (the same date, extracted netlists):
+
+| VIN | reference | offset at V7, ff_hot (mV) |
+|---|---|---|
+| ideal | ideal, at the tap's DC voltage | +0.76 |
+| 1 kOhm | ideal | +1.31 |
+| ideal | ladder and selector, 0.29 kOhm | +0.61 |
+| 1 kOhm | ladder and selector | +1.15 |
+| 1 kOhm | ladder, selector and 711 Ohm in series, 1.0 kOhm at DC | +0.96 |
+
+Each side's source impedance pulls the threshold towards its own side, VIN's 1 kOhm by +0.55 mV and the stiff V7 reference by -0.16 mV. The two add to the measured figure within 0.01 mV. The miss therefore comes from the VIN side's share of its gate's reset charge, on top of the +0.76 mV that the cell already shows at V7 at ff_hot with ideal sources (Measured offset). At V1 at tt the reference's 1.75 kOhm dominates instead: -0.10 mV with ideal sources, +0.06 mV with VIN alone behind 1 kOhm, and -0.68 mV with the reference alone behind the ladder.
+
+Matching the reference's DC source resistance to VIN's cut the imbalance at V7 only from +0.39 mV to +0.20 mV, because the tap's impedance over the nanoseconds of the release is not its DC resistance. A series resistor there would also slow the settling of Rk, which the time line cannot spare (Gelda design review, R28). We would rather shrink the charge that splits, with smaller or slower-turning reset switches on both gates, or lower the cell's own offset at V5 to V7 at ff_hot, which takes +0.45 to +0.76 mV of the 1 mV with ideal sources. Neither was tried, because the cell was left unchanged.
+
 ## Decision time
 
 Decision time runs from the rise of LAT until DONE is high and D and DB stand apart, for VIN 1 mV above and below VREF, the slower sign taken, at V3 and V4 (Gelda design review, R3). The same `signoff run` gave, on the extracted layout:
@@ -94,9 +134,43 @@ Decision time runs from the rise of LAT until DONE is high and D and DB stand ap
 | at V3, ns | 3.86 | 6.32 | 5.75 | 3.04 |
 | at V4, ns | 3.84 | 6.30 | 5.77 | 3.08 |
 
-The tool's model predicts 2.99, 4.63, 4.33 and 2.37 ns, 22 to 27 % low (doc/sizing.md). The hand-drawn cell, with its wider pair, took 7.10 ns at ss_hot.
+Against the same bench run again with `signoff sim signoff/stage1_sky130.toml decision --corner tt,ss_hot,ss_cold,ff_hot` on 23 December 2026, which gave the same figures, the tool's model predicts 3.68, 5.83, 5.94 and 2.89 ns, 0.923 to 1.033 times the measured time at V3 and V4 (Comparator sizing, Against measurement). The earlier model read 22 to 27 % low, because it took the gate droop too small and so the tail current too high, and regenerated the latch and drove the output logic far too fast. The hand-drawn cell, with its wider pair, took 7.10 ns at ss_hot.
 
 The plan splits each conversion into 20 ns of decision and 80 ns of analog settling at ss_cold, and C1 and the flash decide in turn inside the 20 ns. The configuration therefore carries two rows of our own, decision_v3 and decision_v4, at most 10 ns each at every corner.
+
+## Supply
+
+benches/sky130/supply.spice runs the cell as C1 at 10 MS/s: VREF on V4 from an ideal source, and VIN behind 1 kOhm, moving between the centres of segments 0 and 7 while the cell tracks, so that D flips on every conversion. The phases follow the decision bench from each clock edge, and the cell resets from 50 ns (LAT falls, then XFER, then TRK and REFT rise). Each phase pin is driven through two inverters of the cell's own inverter size on the bench's VDD, because in the stage the phases come from logic on the same supply. i_ua is the mean current from VDD over 20 conversions after two of warm-up, and includes that drive. i_ref_ua is the mean current drawn from VREF, signed. The run fails when D does not follow VIN in every measured conversion. The row comparator_supply holds i_ua to the budget's 3.5 uA at every corner (Gelda design review, R27).
+
+`signoff sim signoff/stage1_sky130.toml compsupply --corner tt,ss_hot,ss_cold,ff_hot` on the extracted layout, and the same command with --schematic one corner at a time, on 23 December 2026:
+
+| corner | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| i_ua, layout | 8.91 | 8.22 | 7.52 | 12.08 |
+| i_ref_ua, layout | 0.195 | 0.215 | 0.145 | 0.214 |
+| i_ua, schematic | 5.19 | 4.81 | 4.22 | 8.07 |
+| i_ref_ua, schematic | 0.062 | 0.133 | 0.046 | 0.086 |
+| CPU seconds, layout | 5.0 | 3.7 | 3.9 | 4.4 |
+| CPU seconds, schematic | 3.3 | 3.0 | 3.0 | 3.3 |
+
+The row is missed at every corner by a factor of 2.1 to 3.5. The layout draws 3.3 to 4.0 uA more than the schematic, about what the extracted wiring accounts for: 83 fF on the phase nets (TRK, REFT, XFER, LAT and their copies, 47 fF of it on XFER and xferb), 74 fF on the latch nodes and 45 fF in the output logic, most of it swung by the full supply once a conversion.
+
+`gelda::supply::comparator` predicts the figure from the charge that every node takes per conversion, with capacitances and off currents from the kit's tables and the wiring of the extracted cell as the kit lists it. At ff_hot it gives 11.32 uA against the 12.08 uA measured (0.94), and 9.33, 8.50 and 7.87 uA at tt, ss_hot and ss_cold (1.03 to 1.05 times the layout). The breakdown at ff_hot, per conversion:
+
+| group | nodes | charge, fC |
+|---|---|---|
+| latch | common source s (156 fC of it the pair's channel) | 268 |
+| latch | p, q | 156 |
+| latch | oa, ob | 79 |
+| switch gates | reset 45, track 44, transfer 87, plate tie 44 | 220 |
+| switch gates | LAT on the tail and the five precharge devices | 14 |
+| phases | wiring of the phase nets | 165 |
+| phases | the cell's seven inverters, the bench's eight | 51 |
+| output logic | buffers 27, SR latch 31, completion 24 | 82 |
+| output logic | 10 fF on D or DB | 20 |
+| total | | 1054 |
+
+Leakage adds 0.78 uA, nearly all of it through the 0.15 um PMOS devices of the inverters, gates and precharge, so the 11.32 uA are 10.54 uA of switched charge and 0.78 uA of leakage. The common source carries the largest single share, because the pair's 49.6 um of gate width forms a channel on every evaluation and gives it back through the precharge device. The latch nodes take 48 % of the charge, the transmission gates 21 % and the phase wiring 16 %. The prediction leaves out the inverters' short-circuit current and reads the gm/ID tables, which are characterised at W = 5 um, for the narrow devices: a PMOS of W = 1 um, L = 0.15 um leaks 97.5 nA at ff_hot in one operating-point run against the table's 58 nA.
 
 ## Layout
 

@@ -41,30 +41,30 @@ Every tap of the stage carries one comparator plate (Cs at ss_cold) and the open
 
 ## Trade-off
 
-Largest RT at ss_cold that settles both loads in 100 ns, and the fast-corner ladder current under signoff's RT spread and under the card's:
+Largest RT at ss_cold (with the card's coefficients) that settles both loads in 100 ns, and the ladder current at the fast corner on signoff's models and with the card's coefficients (`gelda size sky130`, 23 December 2026; the first column of currents was computed with signoff's own RT spread before that date and read about 20 % low):
 
 | T_close | ideal 1 kOhm | ideal 2 kOhm | ideal 4 kOhm |
 |---|---|---|---|
-| 10 ns | 22.21 kOhm, 60.9 / 85.6 uA | 20.80 kOhm, 65.0 / 91.3 uA | 17.84 kOhm, 75.9 / 106.5 uA |
-| 20 ns | 19.59 kOhm, 69.1 / 97.0 uA | 18.17 kOhm, 74.4 / 104.6 uA | 15.16 kOhm, 89.3 / 125.4 uA |
-| 30 ns | 16.96 kOhm, 79.8 / 112.0 uA | 15.54 kOhm, 87.1 / 122.3 uA | 12.47 kOhm, 108.5 / 152.4 uA |
-| 40 ns | 14.34 kOhm, 94.3 / 132.5 uA | 12.90 kOhm, 104.9 / 147.3 uA | 9.74 kOhm, 138.9 / 195.0 uA |
-| 50 ns | 11.72 kOhm, 115.5 / 162.2 uA | 10.25 kOhm, 132.0 / 185.4 uA | 6.98 kOhm, 193.9 / 272.3 uA |
-| 60 ns | 9.09 kOhm, 148.9 / 209.1 uA | 7.58 kOhm, 178.5 / 250.7 uA | 4.12 kOhm, 328.2 / 460.9 uA |
+| 10 ns | 22.21 kOhm, 72.3 / 85.5 uA | 20.80 kOhm, 77.2 / 91.3 uA | 17.84 kOhm, 90.1 / 106.5 uA |
+| 20 ns | 19.59 kOhm, 82.0 / 97.0 uA | 18.17 kOhm, 88.4 / 104.5 uA | 15.16 kOhm, 106.0 / 125.3 uA |
+| 30 ns | 16.96 kOhm, 94.7 / 112.0 uA | 15.54 kOhm, 103.4 / 122.2 uA | 12.47 kOhm, 128.9 / 152.4 uA |
+| 40 ns | 14.34 kOhm, 112.0 / 132.4 uA | 12.90 kOhm, 124.5 / 147.2 uA | 9.74 kOhm, 164.8 / 194.9 uA |
+| 50 ns | 11.72 kOhm, 137.1 / 162.1 uA | 10.25 kOhm, 156.7 / 185.3 uA | 6.98 kOhm, 230.2 / 272.2 uA |
+| 60 ns | 9.09 kOhm, 176.8 / 209.0 uA | 7.58 kOhm, 211.9 / 250.6 uA | 4.12 kOhm, 389.6 / 460.6 uA |
 
 These rows take the chosen switches' junctions on taps and loads with an ideal path resistance. With the kit's switches at T_close = 20 ns a path of lower resistance brings more junction onto the loads:
 
 | selector, then 4:1 switch | path at ss_cold | junction on each load | largest RT | fast-corner ladder current |
 |---|---|---|---|---|
-| 8 x 6 um, 2 x 20 um | 988 ohm | 624 fF | 12.66 kOhm | 106.9 / 150.1 uA |
-| 3 x 10 um, 2 x 14 um | 1479 ohm | 437 fF | 14.25 kOhm | 94.9 / 133.2 uA |
-| 4 x 6 um, 1 x 20 um | 1976 ohm | 312 fF | 15.24 kOhm | 88.8 / 124.6 uA |
-| 4 x 4 um, 1 x 14 um | 2980 ohm | 219 fF | 15.50 kOhm | 87.3 / 122.5 uA |
-| 2 x 6 um, 1 x 10 um | 3981 ohm | 156 fF | 15.31 kOhm | 88.4 / 124.1 uA |
+| 8 x 6 um, 2 x 20 um | 988 ohm | 624 fF | 12.66 kOhm | 126.9 / 150.1 uA |
+| 3 x 10 um, 2 x 14 um | 1479 ohm | 437 fF | 14.25 kOhm | 112.7 / 133.2 uA |
+| 4 x 6 um, 1 x 20 um | 1976 ohm | 312 fF | 15.24 kOhm | 105.4 / 124.6 uA |
+| 4 x 4 um, 1 x 14 um | 2980 ohm | 219 fF | 15.50 kOhm | 103.6 / 122.5 uA |
+| 2 x 6 um, 1 x 10 um | 3981 ohm | 156 fF | 15.31 kOhm | 105.0 / 124.1 uA |
 
 The tool takes the path of largest RT, here 4 x 4 um selectors and extenders and 1 x 14 um 4:1 switches with 1 x 7 um dummies, and sizes the ladder 5 % below that RT. The worst step, 7 to 2, then settles in 96.8 ns at ss_cold with the card's coefficients.
 
-At T_close = 20 ns the ladder alone draws 87 uA at the fast corner on signoff's models and 123 uA with the card's coefficients, so the supply row leaves 13 uA for the comparators, the switch drive, the logic and the loads, and supply_card cannot hold. Only T_close near 10 ns with switches near 1 kOhm and little junction would bring the ladder near 61 uA. The reference-path issue sets T_close from the comparators' time line, and the supply rows stay pending with these figures.
+At T_close = 20 ns the chosen ladder, sized 5 % below the largest RT with the card's coefficients at ss_cold, draws 109 uA at the fast corner on signoff's models and 129 uA with the card's (predicted.json, stage.supply). The ladder alone therefore exceeds the supply row, and supply_card cannot hold (doc/reference-path.md). Even T_close near 10 ns with switches near 1 kOhm and little junction leaves the ladder at 72 uA. doc/reference-path.md gives the time line that sets T_close, and the supply rows stay pending.
 
 ## Checks against a second simulation
 

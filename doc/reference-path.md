@@ -1,0 +1,73 @@
+# Reference path and supply (SKY130)
+
+The settle row (both 1 pF loads within 2 mV of the correct bounds 100 ns after the edge) and the supply row (100 uA at 10 MS/s) pull against each other through the ladder's current. The ladder and mux are sized for muxes that close 20 ns after the edge (doc/ladder-mux.md). This note gives the conversion's time line as the tool now computes it, the stage's supply budget built from measured per-block figures, and three attempts at a reference path that closes the muxes earlier. None of them meets both rows. The supply row, and with today's comparators the settle row too, stay in signoff/pending with the figures below.
+
+## Time line
+
+`gelda size sky130` computes the time line at every corner from the comparator's decision model, gate delays of the timing logic, the mux drivers and the reference-settling network, and prints it after the ladder and mux. The run of 23 December 2026 on the committed sizes gave, in ns from the clock edge (the card's RT at each corner):
+
+| event | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| C1 latch fires (LAT) | 0.57 | 1.27 | 1.84 | 0.38 |
+| D11 decided | 4.25 | 7.10 | 7.78 | 3.27 |
+| completion from differing outputs (R19) | 4.35 | 7.22 | 7.89 | 3.36 |
+| reference selectors driven | 5.22 | 8.40 | 8.89 | 4.24 |
+| R1 to R3 within 0.2 mV | 30.86 | 39.45 | 55.13 | 21.09 |
+| flash samples VIN and Rk together (R29) | 30.91 | 39.51 | 55.18 | 21.14 |
+| flash decided | 35.12 | 46.56 | 62.91 | 24.36 |
+| strobe | 35.30 | 46.80 | 63.13 | 24.54 |
+| mux closed | 36.16 | 47.90 | 64.40 | 25.24 |
+| comparators reset (R28) | 35.35 | 46.86 | 63.19 | 24.58 |
+
+The comparators reset one gate after the strobe, on the stage's own completion. The replica-RC delay of the stage is taken to end exactly when the references have settled; its margin is set when the stage is drawn.
+
+The reference settling takes 46 ns of the 64 ns at ss_cold. When D11 flips, all three Rk nodes step by up to 0.64 V. Each carries its comparator's reference pin and, through the tracking switch and the plate, Cs of 0.35 pF with the gate reset switch in series, since the gate sits on VCM. At ss_cold the 4 um tracking switch reads 4 to 5 kOhm near V5 to V7 and the reset switch 5.8 kOhm at VCM, so the plate path alone has a time constant near 3.5 ns. The three plates also pull their taps together, and at RT = 14.7 kOhm at ss_cold the ladder's slow mode sets the time: with the tracking and reset switches widened to 16 um the references still take 45.9 ns, and only at an RT near 1 kOhm do they drop to 13 ns. The model takes each switch's resistance from the switch table, weighted over the swing by the time a single RC would spend at each level (`gelda::timeline::effective`), because the gates conduct better away from their worst level.
+
+With the muxes closing at 64.4 ns instead of 20 ns, the worst of the 56 steps (7 to 2) takes 141 ns at the chosen RT.
+
+## Supply
+
+The budget at ff_hot and 10 MS/s, with VIN alternating between the centres of segments 0 and 7, from the same run (uA; the ladder as signoff simulates it, and with the card's temperature coefficients):
+
+| block | signoff's models | card's coefficients | basis |
+|---|---|---|---|
+| comparators, four | 45.3 | 45.3 | the tool's charge model, 11.32 uA each, against 12.08 uA measured on the extracted cell (doc/comparator.md, Supply) |
+| reference plates from the ladder | 1.7 | 1.7 | C (V(k+4) - Vk)^2 / FS every two conversions |
+| 1 pF loads from the ladder | 8.1 | 8.1 | the same for VL and VH |
+| mux switch drive | 4.8 | 4.8 | gate charges simulated in ngspice (doc/ladder-mux.md) |
+| reference selector drive | 1.9 | 1.9 | three fifths of the mux's D11M charge |
+| timing logic | 7.9 | 7.9 | estimate: 40 nodes of one gate each swing once a conversion |
+| VCM divider | 1.0 | 1.0 | estimate: 1.8 MOhm |
+| ladder | 109.1 | 128.9 | FS / RT at ff_hot |
+| total | 179.7 | 199.5 | limit 100 |
+
+A node that moves between taps at positions x1 and x2 of the ladder takes C (V2 - V1) from it each way, and VREFP gives the share x of the tap it charges from. Over two conversions that is C (V2 - V1)^2 / FS, which gives 8.05 uA for the loads against the 9 uA of the plan's budget. The timing logic and VCM are estimates until the stage's logic is drawn. Even without the ladder the rest takes 70.5 uA, so the ladder could have 29.5 uA, which needs RT near 34 kOhm at ff_hot.
+
+## Checks of the models
+
+- Reference settling against ngspice (tests/size-reference.test): the written ladder and mux netlists, three reference selectors of the mux's selector size and four comparator netlists holding their plates on Rk, at ss_cold, D11 falling and rising. ngspice gave 40.63 and 39.81 ns and the model 40.97 ns (ratio 1.008) at the deck's RT of 12.40 kOhm. Before the swing weighting, with each switch at its final level, the model read 44.9 ns (1.105).
+- Decision time against signoff's decision bench on the extracted cell: within 8 % at every corner at V3 and V4 (tests/agreement-decision.test, doc/sizing.md).
+- Comparator supply against signoff's supply bench at ff_hot: 11.32 against 12.08 uA, ratio 0.937 (tests/agreement-supply.test).
+
+The schematic netlists that xschem writes carry no diffusion areas, so the schematic runs of the reference check have no junction capacitance on the comparator's and selectors' devices, while the model counts it. The agreement may therefore be partly fortuitous; the check has not been repeated on extracted cells.
+
+## Three attempts
+
+`tclsh doc/studies/reference_path.tcl` sizes each attempt's comparator for the offset target with the tool's search, runs the stage's sizing, time line and budget, and finds two points: the largest RT at ss_cold that settles by 100 ns with the mux closing when its own time line allows, and the RT at which the whole stage draws 100 uA. Run on 23 December 2026:
+
+| attempt | pair a side | plate side | comparator at ff_hot | decision at ss_cold | references at ss_cold | mux close at ss_cold | RT settling by 100 ns | supply there | RT for 100 uA | settle there |
+|---|---|---|---|---|---|---|---|---|---|---|
+| as built | 4 x 2 x 3.10 / 1.00 um | 6.0 um | 11.32 uA | 5.94 ns | 46.2 ns | 64.4 ns | 6.92 kOhm | 302.5 uA | 54.5 kOhm | 396.5 ns |
+| lighter plates | 4 x 2 x 3.69 / 1.00 um | 5.5 um | 11.86 uA | 7.22 ns | 41.6 ns | 62.4 ns | 7.59 kOhm | 283.9 uA | 58.4 kOhm | 400.9 ns |
+| 16 um tracking, transfer and reset switches | 4 x 2 x 3.62 / 1.00 um | 6.0 um | 18.36 uA | 6.41 ns | 45.9 ns | 63.1 ns | 8.95 kOhm | 278.9 uA | none | none |
+| both | 4 x 3 x 3.09 / 1.00 um | 5.5 um | 19.29 uA | 8.47 ns | 43.1 ns | 64.5 ns | 8.83 kOhm | 284.7 uA | none | none |
+
+- Lighter plates. 5.5 um is the least plate side that still meets 1.466 mV with the pair free; 4 and 4.5 um meet no size, and 5 um none within the 10 ns decision share. The plate shrinks by 16 % and the pair grows by 19 %, so the references gain 4.6 ns and the decision loses 1.3 ns.
+- Wider switches. Sixteen um gates cut the plate path's resistance by four, but at this RT the ladder sets the time, and their gate charge takes each comparator to 18.4 uA. With both changes the rest of the stage already takes more than 100 uA, so no RT meets the supply row.
+- A lean latch (doc/studies/lean_comparator.tcl, on the schematic with single-finger diffusion added). Its best variant, lean_e, removes the source precharge m11, lengthens the precharge devices and the phase inverters, and lightens the output logic and one XFER gate a side. It draws 5.00 uA against 6.57 uA at ff_hot (24 % less), decides in 4.08 ns at ss_cold against 4.32 ns, and keeps a 40-sample sigma of 1.214 mV against 1.202 mV at tt on the same draws. The latch's own precharged nodes still take about 3.3 uA, which grows with the pair that the offset needs, so a comparator of 3.5 uA is out of reach with this pair on SKY130. The variant was not drawn; with the ratio of today's extracted cell to its schematic it would draw about 9.3 uA with its phase drive.
+
+The best trade found keeps the ladder and mux sized for a 20 ns close, which is what a reference path must deliver before any RT can meet both rows (R23). At that ladder the stage draws 180 uA at ff_hot on signoff's models, and with today's comparators the loads settle in 141 ns. Where the loads settle with today's time line, the stage draws at least 279 uA; where it draws 100 uA, they settle in about 400 ns.
+
+## What would close the gap
+
+A close near 20 ns needs the references within 0.2 mV about 5 ns after D11, against 46 ns now. That is the ladder's slow mode with three 0.45 pF plates on taps of 2 to 3.6 kOhm, so the charge for the reference step must not come through the ladder at all, or the plates must shrink by an order of magnitude, which the offset target forbids with this pair. Neither the (1+2)-bit structure nor the limits change here, so the supply and settle rows stand in signoff/pending with the figures above, and the next step is a reference path of another kind.
