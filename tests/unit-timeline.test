@@ -140,3 +140,19 @@ case unit-timeline-supply-limit {
     fails {gelda::size::supply_limit tests/cases/timeline_spec_bad_supply.toml} "*supply max of 'lots'*"
     fails {gelda::size::supply_limit tests/cases/missing.toml} "*not found"
 }
+
+# The least supply over the search is no more than the chosen size's, and does not depend on the
+# order in which lengths and plate sides are searched.
+case unit-size-least-supply {
+    set target 1.46643e-3
+    lassign [gelda::size::least_supply $timeline_context $target ff_hot] least sizes
+    set chosen [dict get [gelda::supply::comparator $timeline_context ff_hot $timeline_sizes] current]
+    check {$least <= $chosen} "least supply $least A above the chosen size's $chosen A"
+    set reversed $timeline_context
+    dict set reversed comparator search lengths [lreverse [dict get $timeline_context comparator search lengths]]
+    dict set reversed comparator search sides [lreverse [dict get $timeline_context comparator search sides]]
+    lassign [gelda::size::least_supply $reversed $target ff_hot] again
+    check {[near $again $least 1e-15]} "reversed search gives $again A against $least A"
+    check {[gelda::size::meets $timeline_context $sizes $target]} "the least-supply sizes miss the offset target"
+    check {[gelda::size::least_supply $timeline_context 0.2e-3 ff_hot] eq {}} "a target of 0.2 mV found a size"
+}

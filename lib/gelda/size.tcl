@@ -1,4 +1,5 @@
 namespace eval gelda::size {
+    variable comparator_supply 3.5e-6 ;# each comparator's share of the supply row (R27)
     variable default_error 0.25
     variable decision_share 10e-9 ;# C1 and the flash share the 20 ns decision budget
     variable input 1e-3           ;# input of the decision-time rows
@@ -628,13 +629,76 @@ proc gelda::size::before {first second} {
     return 0
 }
 
-proc gelda::size::search {context target} {
-    variable decision_share
+# The sizes of least pair width that meet the target at one length and plate side, one for
+# every finger count that gives that width within the finger range and fits the floorplan.
+# The width is bisected in grid steps of one finger of the widest count.
+proc gelda::size::least_sizes {context target length side} {
     set search [dict get $context comparator search]
     lassign [dict get $search finger_width] narrow wide
     set units [dict get $context comparator units]
     set fingers [dict get $search fingers]
     set grid [expr {1e-8 * $units}]
+    set low [expr {int(round($units * [lindex $fingers 0] * $narrow / $grid))}]
+    set high [expr {int(round($units * [lindex $fingers end] * $wide / $grid))}]
+    set meets [list apply {{context target length side grid units width} {
+        set sizes [gelda::size::sizes $context $length 1 [expr {$width * $grid / $units}] $side]
+        return [gelda::size::meets $context $sizes $target]
+    }} $context $target $length $side $grid $units]
+    if {![{*}$meets $high]} {
+        return {}
+    }
+    if {[{*}$meets $low]} {
+        set high $low
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$meets $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set found {}
+    foreach count $fingers {
+        set steps [expr {int(ceil(double($high) / $count))}]
+        set finger_width [expr {$steps * $grid / $units}]
+        if {$finger_width < $narrow - 1e-12 || $finger_width > $wide + 1e-12} {
+            continue
+        }
+        set sizes [sizes $context $length $count $finger_width $side]
+        if {[catch {area $sizes}]} {
+            continue
+        }
+        lappend found $sizes
+    }
+    return $found
+}
+
+# SUPPLY TARGET
+# The least comparator supply at a corner over every length and plate side of the search, each
+# at its least pair width that meets the offset target. Returns the supply and its sizes, or
+# an empty list where no size meets the target.
+proc gelda::size::least_supply {context target corner} {
+    set search [dict get $context comparator search]
+    set best {}
+    foreach length [dict get $search lengths] {
+        foreach side [dict get $search sides] {
+            foreach sizes [least_sizes $context $target $length $side] {
+                set current [dict get [gelda::supply::comparator $context $corner $sizes] current]
+                if {![llength $best] || $current < [lindex $best 0]} {
+                    set best [list $current $sizes]
+                }
+            }
+        }
+    }
+    return $best
+}
+
+proc gelda::size::search {context target} {
+    variable decision_share
+    set search [dict get $context comparator search]
+    set narrow [lindex [dict get $search finger_width] 0]
+    set fingers [dict get $search fingers]
 
     # bounds
     set combinations {}
@@ -658,37 +722,8 @@ proc gelda::size::search {context target} {
             break
         }
         incr tried
-        # total width in grid steps of one finger of the widest count
-        set low [expr {int(round($units * [lindex $fingers 0] * $narrow / $grid))}]
-        set high [expr {int(round($units * [lindex $fingers end] * $wide / $grid))}]
-        set meets [list apply {{context target length side grid units width} {
-            set sizes [gelda::size::sizes $context $length 1 [expr {$width * $grid / $units}] $side]
-            return [gelda::size::meets $context $sizes $target]
-        }} $context $target $length $side $grid $units]
-        if {![{*}$meets $high]} {
-            continue
-        }
-        if {[{*}$meets $low]} {
-            set high $low
-        }
-        while {$high - $low > 1} {
-            set middle [expr {($low + $high) / 2}]
-            if {[{*}$meets $middle]} {
-                set high $middle
-            } else {
-                set low $middle
-            }
-        }
-        foreach count $fingers {
-            set steps [expr {int(ceil(double($high) / $count))}]
-            set finger_width [expr {$steps * $grid / $units}]
-            if {$finger_width < $narrow - 1e-12 || $finger_width > $wide + 1e-12} {
-                continue
-            }
-            set sizes [sizes $context $length $count $finger_width $side]
-            if {[catch {area $sizes} area]} {
-                continue
-            }
+        foreach sizes [least_sizes $context $target $length $side] {
+            set area [area $sizes]
             incr candidates
             set candidate [list $area [expr {[pair_width $sizes] * $length}] $side]
             if {[llength $key] && ![before $candidate $key]} {
@@ -865,7 +900,7 @@ proc gelda::size::difference {old new objects tolerance where} {
 
 # The keys of predicted.json that hold records.
 proc gelda::size::predicted_objects {corners} {
-    return [concat {offset_sigma offset_corners decision_corners} \
+    return [concat {offset_sigma offset_corners decision_corners supply} \
         [lmap corner $corners {string cat offset_corners/ $corner}] \
         {stage stage/ladder stage/ladder/rt_card stage/ladder/rt_sim {stage/ladder/taps[]}
         {stage/ladder/sigmas[]} stage/mux stage/settle {stage/settle/worst_step[]} stage/supply stage/timeline stage/line {stage/line/worst_step[]}} \
@@ -1351,6 +1386,20 @@ proc gelda::size::run {kitname args} {
         [expr {[dict get $predicted decision_time] * 1e9}] [dict get $predicted decision_corner] \
         [dict get $predicted area_um2] [dict get $predicted width_um] [dict get $predicted height_um]]
     puts "  [dict get $found candidates] candidates from [dict get $found searched] lengths and plate sides"
+
+    # supply against its target
+    variable comparator_supply
+    set fast [gelda::mux::fast_corner [dict get $context kit]]
+    set own [dict get [gelda::supply::comparator $context $fast $sizes] current]
+    set least [least_supply $context $target $fast]
+    lassign $least least_current least_sizes
+    puts [format "  supply %.2f uA at %s and 10 MS/s against a target of %.1f uA" [expr {$own * 1e6}] $fast \
+        [expr {$comparator_supply * 1e6}]]
+    puts [format "  least supply of the sizes that meet the offset target: %.2f uA, pair %d x %d fingers of %.2f um x %.2f um, plates of %.1f um" \
+        [expr {$least_current * 1e6}] [dict get $least_sizes pair units] [dict get $least_sizes pair fingers] \
+        [expr {[dict get $least_sizes pair finger_width] * 1e6}] [expr {[dict get $least_sizes pair length] * 1e6}] \
+        [expr {[dict get $least_sizes capacitor side] * 1e6}]]
+    dict set predicted supply [dict create corner $fast current $own least $least_current target $comparator_supply]
 
     # ladder and mux
     set cells [dict create]

@@ -64,6 +64,7 @@ The schematic netlists that xschem writes carry no diffusion areas, so the schem
 
 - Lighter plates. 5.5 um is the least plate side that still meets 1.466 mV with the pair free; 4 and 4.5 um meet no size, and 5 um none within the 10 ns decision share. The plate shrinks by 16 % and the pair grows by 19 %, so the references gain 4.6 ns and the decision loses 1.3 ns.
 - Wider switches. Sixteen um gates cut the plate path's resistance by four, but at this RT the ladder sets the time, and their gate charge takes each comparator to 18.4 uA. With both changes the rest of the stage already takes more than 100 uA, so no RT meets the supply row.
+- The tool's own search for supply. `gelda size sky130` evaluates the charge model at every length and plate side of its search, each at the least pair that meets the offset target. The least is 10.52 uA at ff_hot (a pair of 4 x 2 fingers of 2.23 um x 1 um and plates of 8 um), against 11.32 uA at the least-area size and the target of 3.5 uA. Larger plates let the pair shrink, but they slow the references.
 - A lean latch (doc/studies/lean_comparator.tcl, on the schematic with single-finger diffusion added). Its best variant, lean_e, removes the source precharge m11, lengthens the precharge devices and the phase inverters, and lightens the output logic and one XFER gate a side. It draws 5.00 uA against 6.57 uA at ff_hot (24 % less), decides in 4.08 ns at ss_cold against 4.32 ns, and keeps a 40-sample sigma of 1.214 mV against 1.202 mV at tt on the same draws. The latch's own precharged nodes still take about 3.3 uA, which grows with the pair that the offset needs, so a comparator of 3.5 uA is out of reach with this pair on SKY130. The variant was not drawn; with the ratio of today's extracted cell to its schematic it would draw about 9.3 uA with its phase drive.
 
 The best trade found keeps the ladder and mux sized for a 20 ns close, which is what a reference path must deliver before any RT can meet both rows (R23). At that ladder the stage draws 180 uA at ff_hot on signoff's models, and with today's comparators the loads settle in 141 ns. Where the loads settle with today's time line, the stage draws at least 279 uA; where it draws 100 uA, they settle in about 400 ns.

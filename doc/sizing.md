@@ -35,6 +35,10 @@ The decision time runs from LAT at half the supply until D and DB stand apart. T
 - Regeneration. Drains and outputs then fall together by |VTp| before the PMOS latch turns on, which takes (C_out + C_drain) |VTp| / (I/2). Meanwhile the latch NMOS carries the outputs' share of the side's current, (I/2) C_out / (C_out + C_drain), and grows the drains' difference alpha (gm/ID) VTn times the 1 mV input with tau = (C_out + C_drain)(1 + gm_n R) / gm_n, where R is one side of the pair in triode. If the outputs are not half a supply apart by then, the drains sit on the source and the latch NMOS carries all of I/2 on the outputs alone, with tau = C_out (1 + gm_n R) / gm_n. The PMOS latch is then only at its threshold and is left out. At ss_cold |VTp| is 1.08 V, so the latch decides before the PMOS turns on.
 - Output logic. The output inverter charges two NOR inputs and 8.5 fF of wiring. The SR latch's NOR then pulls D down, and the other NOR pulls DB up through its two PMOS in series. Each swings half the supply on the bench's 10 fF, the wiring of D and twice its 3.0 fF coupling to DB.
 
+## Supply target
+
+Each comparator's share of the supply row is 3.5 uA at the fast corner (Gelda design review, R27). The least-area size is chosen for offset and decision time alone, and the tool then reports its supply from the charge model (lib/gelda/supply.tcl, doc/comparator.md, Supply) and the least supply of any size that meets the offset target: every length and plate side of the search at its least pair. On 23 December 2026 these were 11.32 uA and 10.52 uA (4 x 2 fingers of 2.23 um x 1 um, plates of 8 um), so no size of the search meets the target, and the row comparator_supply stays pending (doc/reference-path.md).
+
 ## Area model and search
 
 The area model is the generator's floorplan itself: layout/sky130/floorplan.tcl computes the outline from the sizes, and the Magic script draws from the same procedures, so the predicted area is the drawn one by construction. A test holds it to signoff's LVS area.
