@@ -1129,7 +1129,7 @@ proc gelda::size::stage {context sizes limit folder} {
         -runs [file join $folder mux]]
     return [dict create ladder $ladder mux $mux chosen $chosen rows $rows tradeoff $tradeoff \
         spreads $spreads settled $settled close $close fs $fs lines $lines design $design \
-        line_settled $line_settled line_rt $line_rt cold $cold]
+        line_settled $line_settled line_rt $line_rt]
 }
 
 # SUPPLY OF THE STAGE
