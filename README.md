@@ -9,7 +9,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
     make        # builds every netlist and layout into build/ and signs off what exists
     make test   # make, then the kit tables, our own tests, the Monte Carlo check and the agreement study
 
-`make` needs nothing but the clean clone. It ends with signoff's verdict, which is SIGNOFF OPEN with exit status 0 while signoff/pending holds rows, as it does now. SIGNOFF FAIL or SIGNOFF ERROR makes it fail. On a clean clone at commit 47709d7, with an empty HOME and held to two cores by `taskset -c 2,3`, `make` ended SIGNOFF OPEN with exit status 0 after 18 min 41 s of wall time and 33.5 CPU minutes (23 December 2026). Most of it is the mux's bench on the cell extracted with wire resistance, about 5.5 CPU minutes a corner, then the comparator's benches and the three planted faults.
+`make` needs nothing but the clean clone. It ends with signoff's verdict, which is SIGNOFF OPEN with exit status 0 while signoff/pending holds rows, as it does now. SIGNOFF FAIL or SIGNOFF ERROR makes it fail. On a clean clone at commit 3687f61, with an empty HOME and held to two cores by `taskset -c 2,3`, `make` ended SIGNOFF OPEN with exit status 0 after 32 min 15 s of wall time and 59.4 CPU minutes of user time (23 December 2026, while CI ran on two other cores of the machine). Most of it is the benches on cells extracted with wire resistance: the mux's, about 6 CPU minutes a corner, and the comparator's offset behind the ladder, about 2 CPU minutes a corner; then the comparator's other benches and the three planted faults.
 
 `make test` starts with the same target as `make`, so CI runs the README's first command on the clean clone before anything else writes into build/. It ends with our tests' line `N passed, N failed`, and fails when any part fails. `.ci/run` installs what the tests use and then calls `make test`.
 

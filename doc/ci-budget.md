@@ -42,6 +42,21 @@ The run at commit a2f6592, before the sizing tool, took 28.1 CPU minutes and 14 
 
 With the 60-minute wall limit on two cores and the 100 CPU minutes of the budget, about 44 CPU minutes remain. The mux bench alone is the largest item of the sign-off and the first to shorten if the stage's benches need room: its supply run repeats 20 conversions on the extracted cell, while the hold needs 16.
 
+## Reference path
+
+`.ci/run` on a clean clone at commit 3687f61, with the comparator's supply and source-impedance benches, the time line and the mended decision model, held to two cores with `taskset -c 0,1` and an empty HOME, took 5,242 s of user and 112 s of system time (89.2 CPU minutes) and 50 min 25 s of wall time, with exit status 0. `make` alone ran at the same time in another clean clone on two other cores of the same machine (`taskset -c 2,3`), and took 59.4 CPU minutes of user time and 32 min 15 s, ending SIGNOFF OPEN with exit status 0. The two runs shared the machine, so both figures may read high. The new work:
+
+| step | measured |
+|---|---|
+| offsetsource bench, comparator and ladder extracted, the ladder with wire resistance | 102 to 122 CPU s a corner run alone, about 220 s of wall time a corner in the `make` run above |
+| compsupply bench | 4 to 5 CPU s a corner |
+| spec check of the sign-off | 1,754 s of wall time in CI, against 922 s before |
+| `gelda size sky130` with the time line and supply | about 60 s of user time, against 37 s |
+| reference settling on the schematic (tests/size-reference.test) | about 75 s |
+| unit group | about 62 s of user time, run twice by `make test` |
+
+With 89 CPU minutes of the 100 spent, about 11 remain, which does not cover the stage's benches (Gelda design review, R31). The offsetsource bench is the first to shorten: its time goes into the ladder's roughly 5,000 extracted wire resistors, and the mux bench, at about 6 CPU minutes a corner, is the largest item.
+
 ## Kit characterisation
 
 Each kit's `gelda characterise`, held to two cores with two workers after the run above, took:
@@ -65,4 +80,4 @@ The comparator is signed off with capacitance only. With `parasitics = "rc"` on 
 
 ## Left for the rest of the project
 
-About 60 CPU minutes remain for the SKY130 stage, both kits' other blocks and benches, the SG13G2 comparator and its agreement study, and the rest of the tool. The SG13G2 study will cost about as much as the SKY130 one, about 12 CPU minutes.
+Before the ladder, mux and reference-path work, about 60 CPU minutes remained for the SKY130 stage, both kits' other blocks and benches, the SG13G2 comparator and its agreement study, and the rest of the tool. The SG13G2 study will cost about as much as the SKY130 one, about 12 CPU minutes. After the reference-path work about 11 remain (Reference path above), so the stage's benches will need the sign-off's largest items shortened first.
