@@ -176,7 +176,7 @@ not built yet (with the pending row).
      - four comparators in sequence cannot close the muxes by 25 ns as drawn
      - the tool's time line at every corner with the reset on the stage's completion; three
        attempts at a faster reference path (doc/reference-path.md)
-     - `gelda size sky130` prints the mux closing at 64.4 ns at ss_cold, the references taking 46 ns
+     - `gelda size sky130` prints the mux closing at 66.0 ns at ss_cold, the references taking 46 ns
        of it; settle and supply rows; not met (stage1_sky130:spec:settle_* and supply)
    * - R30
      - opening a mux switch kicks the held bound by 13 to 18 mV

@@ -156,3 +156,38 @@ case unit-size-least-supply {
     check {[gelda::size::meets $timeline_context $sizes $target]} "the least-supply sizes miss the offset target"
     check {[gelda::size::least_supply $timeline_context 0.2e-3 ff_hot] eq {}} "a target of 0.2 mV found a size"
 }
+
+# One gate of the timing logic against ngspice: an inverter of the comparator's size, driven by
+# a like one and driving three like ones and 5 fF, with the kit's diffusion on every device.
+proc timeline_gate_deck {kit inverter corner} {
+    set facts [gelda::kit::corner $kit $corner]
+    set vdd [dict get $facts vdd]
+    set half [expr {$vdd / 2}]
+    set lines [list "* one gate of the timing logic" [gelda::kit::corner_models $kit $corner] \
+        ".temp [dict get $facts temp]" "vdd vdd 0 $vdd" "vss vss 0 0" \
+        "vin in 0 pwl(0 0 1n 0 1.2n $vdd 6n $vdd 6.2n 0)"]
+    foreach {name input output} {a in a b a b c1 b o1 c2 b o2 c3 b o3} {
+        foreach type {nfet pfet} rail {vss vdd} {
+            set size [dict get $inverter $type]
+            lappend lines "x$name$type $output $input $rail $rail [dict get $kit transistors $type model] [gelda::kit::size $kit [dict get $size width] [dict get $size length]] [gelda::kit::geometry $kit [dict get $size width]]"
+        }
+    }
+    lappend lines "cwire b 0 5f" ".control" "set num_threads=1" "tran 1p 12n" \
+        "meas tran rise trig v(a) val=$half fall=1 targ v(b) val=$half rise=1" \
+        "meas tran fall trig v(a) val=$half rise=1 targ v(b) val=$half fall=1" \
+        "let delay = (rise + fall) / 2" "print delay" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+case unit-timeline-gate-delay {
+    set kit [dict get $timeline_context kit]
+    foreach corner {tt ss_cold} {
+        set jobs [dict create gate [timeline_gate_deck $kit [dict get $timeline_context comparator inverter] $corner]]
+        set results [gelda::batch::run $kit build/tests/timeline_gate_$corner $jobs 1]
+        set measured [dict get [gelda::spice::figures [dict get $results gate log] {delay}] delay]
+        set modelled [gelda::timeline::gate_delay $timeline_context $corner]
+        puts [format "      gate delay at %s: model %.1f ps, ngspice %.1f ps" $corner [expr {$modelled * 1e12}] \
+            [expr {$measured * 1e12}]]
+        check {abs($modelled / $measured - 1) <= 0.3} "gate delay at $corner: model $modelled s, ngspice $measured s"
+    }
+}

@@ -27,8 +27,10 @@ proc gelda::timeline::depth {name} {
 }
 
 # GATE DELAY
-# Time to half the supply, charging the load with the mean of the two devices' currents at full
-# gate drive and the drain at half the supply.
+# Time to half the supply for each edge, charging the load with the device's effective current,
+# the mean of its current at full gate drive with the drain at half the supply and at half the
+# gate drive with the full supply across (Na et al., the effective drive current of CMOS
+# inverters), which stands for the input's own ramp. The delay is the mean of the two edges.
 proc gelda::timeline::gate_load {context corner} {
     variable gate
     set vdd [dict get [gelda::kit::corner [dict get $context kit] $corner] vdd]
@@ -43,12 +45,16 @@ proc gelda::timeline::gate_load {context corner} {
 
 proc gelda::timeline::gate_delay {context corner} {
     set vdd [dict get [gelda::kit::corner [dict get $context kit] $corner] vdd]
-    set current 0.0
+    set load [gate_load $context $corner]
+    set sum 0.0
     dict for {device facts} [dict get $context comparator inverter] {
-        set current [expr {$current + 0.5 * [dict get $facts width] * [gelda::size::look \
-            [gelda::size::table $context $device $corner] [dict get $facts length] [expr {$vdd / 2}] $vdd id_w]}]
+        set path [gelda::size::table $context $device $corner]
+        set length [dict get $facts length]
+        set effective [expr {[dict get $facts width] * 0.5 * ([gelda::size::look $path $length [expr {$vdd / 2}] $vdd id_w] +
+            [gelda::size::look $path $length $vdd [expr {$vdd / 2}] id_w])}]
+        set sum [expr {$sum + $load * $vdd / 2 / $effective}]
     }
-    return [expr {[gate_load $context $corner] * $vdd / 2 / $current}]
+    return [expr {$sum / 2}]
 }
 
 # REFERENCE PLATE

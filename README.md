@@ -1,6 +1,6 @@
 # Gelda
 
-Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits and three SKY130 cells of the stage, each sized by the tool from those tables, written by it as an xschem schematic, symbol and benches, drawn by a Magic script from the sizes and judged by the sign-off configuration: the comparator, the resistor ladder and the mux. The ladder and mux are sized together through a settling model of the two 1 pF loads, whose trade-off against the supply row `gelda size` prints (doc/ladder-mux.md). It then prints the conversion's time line at every corner and the stage's supply budget, and ends with the mux close and settling time at ss_cold and the stage's supply at ff_hot (doc/reference-path.md). With today's comparators the muxes close at 64 ns instead of 20 ns and the stage would draw about 180 uA, so the settle and supply rows stay in signoff/pending. An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
+Gelda sizes the first stage of a two-stage piecewise-linear flash converter for least area and proves the sizes by simulation, layout and sign-off, on SKY130 and IHP SG13G2. This release holds the kit characterisation of both kits and three SKY130 cells of the stage, each sized by the tool from those tables, written by it as an xschem schematic, symbol and benches, drawn by a Magic script from the sizes and judged by the sign-off configuration: the comparator, the resistor ladder and the mux. The ladder and mux are sized together through a settling model of the two 1 pF loads, whose trade-off against the supply row `gelda size` prints (doc/ladder-mux.md). It then prints the conversion's time line at every corner and the stage's supply budget, and ends with the mux close and settling time at ss_cold and the stage's supply at ff_hot (doc/reference-path.md). With today's comparators the muxes close at 66 ns instead of 20 ns and the stage would draw about 180 uA, so the settle and supply rows stay in signoff/pending. An agreement study holds the tool's offset and area predictions against five sized, drawn and extracted variants.
 
 ## Set-up
 

@@ -8,22 +8,22 @@ The settle row (both 1 pF loads within 2 mV of the correct bounds 100 ns after t
 
 | event | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| C1 latch fires (LAT) | 0.57 | 1.27 | 1.84 | 0.38 |
-| D11 decided | 4.25 | 7.10 | 7.78 | 3.27 |
-| completion from differing outputs (R19) | 4.35 | 7.22 | 7.89 | 3.36 |
-| reference selectors driven | 5.22 | 8.40 | 8.89 | 4.24 |
-| R1 to R3 within 0.2 mV | 30.86 | 39.45 | 55.13 | 21.09 |
-| flash samples VIN and Rk together (R29) | 30.91 | 39.51 | 55.18 | 21.14 |
-| flash decided | 35.12 | 46.56 | 62.91 | 24.36 |
-| strobe | 35.30 | 46.80 | 63.13 | 24.54 |
-| mux closed | 36.16 | 47.90 | 64.40 | 25.24 |
-| comparators reset (R28) | 35.35 | 46.86 | 63.19 | 24.58 |
+| C1 latch fires (LAT) | 0.81 | 1.60 | 2.26 | 0.52 |
+| D11 decided | 4.49 | 7.43 | 8.20 | 3.41 |
+| completion from differing outputs (R19) | 4.67 | 7.66 | 8.45 | 3.54 |
+| reference selectors driven | 5.54 | 8.84 | 9.45 | 4.42 |
+| R1 to R3 within 0.2 mV | 31.18 | 39.89 | 55.68 | 21.28 |
+| flash samples VIN and Rk together (R29) | 31.27 | 40.00 | 55.81 | 21.34 |
+| flash decided | 35.68 | 47.32 | 63.88 | 24.69 |
+| strobe | 36.03 | 47.78 | 64.38 | 24.95 |
+| mux closed | 37.09 | 49.15 | 65.99 | 25.77 |
+| comparators reset (R28) | 36.11 | 47.89 | 64.50 | 25.02 |
 
 The comparators reset one gate after the strobe, on the stage's own completion. The replica-RC delay of the stage is taken to end exactly when the references have settled; its margin is set when the stage is drawn.
 
-The reference settling takes 46 ns of the 64 ns at ss_cold. When D11 flips, all three Rk nodes step by up to 0.64 V. Each carries its comparator's reference pin and, through the tracking switch and the plate, Cs of 0.35 pF with the gate reset switch in series, since the gate sits on VCM. At ss_cold the 4 um tracking switch reads 4 to 5 kOhm near V5 to V7 and the reset switch 5.8 kOhm at VCM, so the plate path alone has a time constant near 3.5 ns. The three plates also pull their taps together, and at RT = 14.7 kOhm at ss_cold the ladder's slow mode sets the time: with the tracking and reset switches widened to 16 um the references still take 45.9 ns, and only at an RT near 1 kOhm do they drop to 13 ns. The model takes each switch's resistance from the switch table, weighted over the swing by the time a single RC would spend at each level (`gelda::timeline::effective`), because the gates conduct better away from their worst level.
+The reference settling takes 46 ns of the 66 ns at ss_cold. When D11 flips, all three Rk nodes step by up to 0.64 V. Each carries its comparator's reference pin and, through the tracking switch and the plate, Cs of 0.35 pF with the gate reset switch in series, since the gate sits on VCM. At ss_cold the 4 um tracking switch reads 4 to 5 kOhm near V5 to V7 and the reset switch 5.8 kOhm at VCM, so the plate path alone has a time constant near 3.5 ns. The three plates also pull their taps together, and at RT = 14.7 kOhm at ss_cold the ladder's slow mode sets the time: with the tracking and reset switches widened to 16 um the references still take 45.9 ns, and only at an RT near 1 kOhm do they drop to 13 ns. The model takes each switch's resistance from the switch table, weighted over the swing by the time a single RC would spend at each level (`gelda::timeline::effective`), because the gates conduct better away from their worst level.
 
-With the muxes closing at 64.4 ns instead of 20 ns, the worst of the 56 steps (7 to 2) takes 141 ns at the chosen RT.
+With the muxes closing at 66.0 ns instead of 20 ns, the worst of the 56 steps (7 to 2) takes 143 ns at the chosen RT.
 
 ## Supply
 
@@ -48,6 +48,10 @@ A node that moves between taps at positions x1 and x2 of the ladder takes C (V2 
 - Reference settling against ngspice (tests/size-reference.test): the written ladder and mux netlists, three reference selectors of the mux's selector size and four comparator netlists holding their plates on Rk, at ss_cold, D11 falling and rising. ngspice gave 40.63 and 39.81 ns and the model 40.97 ns (ratio 1.008) at the deck's RT of 12.40 kOhm. Before the swing weighting, with each switch at its final level, the model read 44.9 ns (1.105).
 - Decision time against signoff's decision bench on the extracted cell: within 8 % at every corner at V3 and V4 (tests/agreement-decision.test, doc/sizing.md).
 - Comparator supply against signoff's supply bench at ff_hot: 11.32 against 12.08 uA, ratio 0.937 (tests/agreement-supply.test).
+- One gate of the timing logic against ngspice, an inverter of the comparator's size between like ones with the kit's diffusion: 87.0 against 75.7 ps at tt and 124.7 against 101.9 ps at ss_cold (tests/unit-timeline.test). The model takes each device's effective current, the mean of its current at full gate drive and half the supply across and at half the gate drive and the full supply across; with full gate drive alone it read 0.54 to 0.62 of ngspice.
+- The load swing charge C (V2 - V1)^2 / FS against a hand calculation (tests/unit-timeline.test).
+
+The plate transfer before each latch fires (0.1 to 1.5 ns), the mux and selector drivers' edges and the logic depths are not compared with a simulation, and the logic's supply is an estimate.
 
 The schematic netlists that xschem writes carry no diffusion areas, so the schematic runs of the reference check have no junction capacitance on the comparator's and selectors' devices, while the model counts it. The agreement may therefore be partly fortuitous; the check has not been repeated on extracted cells.
 
@@ -57,17 +61,17 @@ The schematic netlists that xschem writes carry no diffusion areas, so the schem
 
 | attempt | pair a side | plate side | comparator at ff_hot | decision at ss_cold | references at ss_cold | mux close at ss_cold | RT settling by 100 ns | supply there | RT for 100 uA | settle there |
 |---|---|---|---|---|---|---|---|---|---|---|
-| as built | 4 x 2 x 3.10 / 1.00 um | 6.0 um | 11.32 uA | 5.94 ns | 46.2 ns | 64.4 ns | 6.92 kOhm | 302.5 uA | 54.5 kOhm | 396.5 ns |
-| lighter plates | 4 x 2 x 3.69 / 1.00 um | 5.5 um | 11.86 uA | 7.22 ns | 41.6 ns | 62.4 ns | 7.59 kOhm | 283.9 uA | 58.4 kOhm | 400.9 ns |
-| 16 um tracking, transfer and reset switches | 4 x 2 x 3.62 / 1.00 um | 6.0 um | 18.36 uA | 6.41 ns | 45.9 ns | 63.1 ns | 8.95 kOhm | 278.9 uA | none | none |
-| both | 4 x 3 x 3.09 / 1.00 um | 5.5 um | 19.29 uA | 8.47 ns | 43.1 ns | 64.5 ns | 8.83 kOhm | 284.7 uA | none | none |
+| as built | 4 x 2 x 3.10 / 1.00 um | 6.0 um | 11.32 uA | 5.94 ns | 46.2 ns | 66.0 ns | 6.57 kOhm | 315.1 uA | 54.5 kOhm | 398.1 ns |
+| lighter plates | 4 x 2 x 3.69 / 1.00 um | 5.5 um | 11.86 uA | 7.22 ns | 41.6 ns | 64.0 ns | 7.23 kOhm | 294.7 uA | 58.4 kOhm | 402.5 ns |
+| 16 um tracking, transfer and reset switches | 4 x 2 x 3.62 / 1.00 um | 6.0 um | 18.36 uA | 6.41 ns | 45.9 ns | 64.7 ns | 8.71 kOhm | 283.7 uA | 2,906 kOhm | 20,454 ns |
+| both | 4 x 3 x 3.09 / 1.00 um | 5.5 um | 19.29 uA | 8.47 ns | 43.1 ns | 66.0 ns | 8.59 kOhm | 289.9 uA | none | none |
 
 - Lighter plates. 5.5 um is the least plate side that still meets 1.466 mV with the pair free; 4 and 4.5 um meet no size, and 5 um none within the 10 ns decision share. The plate shrinks by 16 % and the pair grows by 19 %, so the references gain 4.6 ns and the decision loses 1.3 ns.
-- Wider switches. Sixteen um gates cut the plate path's resistance by four, but at this RT the ladder sets the time, and their gate charge takes each comparator to 18.4 uA. With both changes the rest of the stage already takes more than 100 uA, so no RT meets the supply row.
+- Wider switches. Sixteen um gates cut the plate path's resistance by four, but at this RT the ladder sets the time, and their gate charge takes each comparator to 18.4 uA. The rest of the stage then takes 99.7 uA, which leaves the ladder 0.3 uA. With both changes it takes more than 100 uA, so no RT meets the supply row.
 - The tool's own search for supply. `gelda size sky130` evaluates the charge model at every length and plate side of its search, each at the least pair that meets the offset target. The least is 10.52 uA at ff_hot (a pair of 4 x 2 fingers of 2.23 um x 1 um and plates of 8 um), against 11.32 uA at the least-area size and the target of 3.5 uA. Larger plates let the pair shrink, but they slow the references.
 - A lean latch (doc/studies/lean_comparator.tcl, on the schematic with single-finger diffusion added). Its best variant, lean_e, removes the source precharge m11, lengthens the precharge devices and the phase inverters, and lightens the output logic and one XFER gate a side. It draws 5.00 uA against 6.57 uA at ff_hot (24 % less), decides in 4.08 ns at ss_cold against 4.32 ns, and keeps a 40-sample sigma of 1.214 mV against 1.202 mV at tt on the same draws. The latch's own precharged nodes still take about 3.3 uA, which grows with the pair that the offset needs, so a comparator of 3.5 uA is out of reach with this pair on SKY130. The variant was not drawn; with the ratio of today's extracted cell to its schematic it would draw about 9.3 uA with its phase drive.
 
-The best trade found keeps the ladder and mux sized for a 20 ns close, which is what a reference path must deliver before any RT can meet both rows (R23). At that ladder the stage draws 180 uA at ff_hot on signoff's models, and with today's comparators the loads settle in 141 ns. Where the loads settle with today's time line, the stage draws at least 279 uA; where it draws 100 uA, they settle in about 400 ns.
+The best trade found keeps the ladder and mux sized for a 20 ns close, which is what a reference path must deliver before any RT can meet both rows (R23). At that ladder the stage draws 180 uA at ff_hot on signoff's models, and with today's comparators the loads settle in 143 ns. Where the loads settle with today's time line, the stage draws at least 284 uA; where it draws 100 uA, they settle in 398 ns at best.
 
 ## What would close the gap
 
