@@ -1144,7 +1144,7 @@ proc gelda::size::stage_supply {context sizes stage} {
     set figures [dict get $stage ladder figures]
     set supply [dict get $stage mux supply]
     set charges [dict get $supply charges]
-    set selectors [expr {0.6 * ([dict get $charges D11M] + [dict get $charges D11M_B]) / 2 * $gelda::timeline::rate}]
+    set selectors [expr {0.6 * ([dict get $charges D11M] + [dict get $charges D11M_B]) / 2 * $gelda::mux::rate}]
     set comparator [dict get [gelda::supply::comparator $context $fast $sizes] current]
     set taps [gelda::settle::tap_voltages [dict create shares [dict get $figures shares] fs $fs]]
     set parts [dict create taps $taps load 1e-12 comparator $comparator mux_drive [dict get $supply current] \

@@ -1,5 +1,4 @@
 namespace eval gelda::supply {
-    variable rate 10e6 ;# conversions a second
     variable steps 8   ;# points of each charge integral
 
     # Share of a conversion that each phase spends in its evaluating state (TRK and REFT low,
@@ -168,7 +167,6 @@ proc gelda::supply::nodes {context corner sizes} {
 # flips on every conversion, with the phase drive of two inverters a pin, the leakage and the
 # mean current from VDD. Short-circuit current of the inverters is not counted.
 proc gelda::supply::comparator {context corner sizes} {
-    variable rate
     variable duty
     variable inverters
     variable pins
@@ -263,5 +261,5 @@ proc gelda::supply::comparator {context corner sizes} {
     }
     set charge [tcl::mathop::+ {*}[dict values $groups]]
     return [dict create nodes $nodes switches $switches phase $phase logic $logic groups $groups \
-        charge $charge leakage $leakage current [expr {$charge * $rate + $leakage}]]
+        charge $charge leakage $leakage current [expr {$charge * $gelda::mux::rate + $leakage}]]
 }

@@ -1,8 +1,6 @@
 namespace eval gelda::timeline {
-    variable rate 10e6
     variable reference_tolerance 0.2e-3 ;# Rk at the flash's sample
     variable plate_tolerance 0.05e-3    ;# plate difference left when the latch fires
-    variable comparators 4
 
     # Logic depth of each step in gate delays. The phase chain is the comparator's own three
     # inverters from TRK to the VIN plate switch; the register is a flip-flop's clock to output.
@@ -82,7 +80,8 @@ proc gelda::timeline::plate_node {context sizes corner level} {
         [ends $context $corner $level pin]}]
 }
 
-# The gate reset switch holds the gate on VCM, taken at FS where VCM lies above the table.
+# The gate reset switch holds the gate on VCM. Its level is taken at FS where VCM lies above
+# the switch table.
 proc gelda::timeline::reset_gate {context} {
     set reset [dict get $context comparator reset]
     return [gelda::mux::gate 1 [dict get $reset nfet width] [dict get $reset pfet width]]
@@ -156,13 +155,7 @@ proc gelda::timeline::effective {path gate start final corner tolerance} {
 proc gelda::timeline::reference_network {context sizes corner rt shares selector high} {
     set switches [file join [dict get $context tables] switch.csv]
     set fs [dict get $context kit fs]
-    set voltages [list 0.0]
-    set sum 0.0
-    foreach share [lrange $shares 0 6] {
-        set sum [expr {$sum + $share}]
-        lappend voltages [expr {$fs * $sum}]
-    }
-    lappend voltages [expr {double($fs)}]
+    set voltages [gelda::settle::tap_voltages [dict create shares $shares fs $fs]]
     set cs [gelda::size::plate $context $sizes $corner]
     set track [gelda::mux::gate 1 [dict get $context comparator plate switch]]
     set reset [reset_gate $context]
@@ -359,14 +352,11 @@ proc gelda::timeline::largest_rt {context sizes design stage shares guess tolera
 # the ladder each way; VREFP gives the share x of the tap it charges from and takes back the
 # share of the tap it discharges into, C (V2 - V1)^2 / FS over the two conversions.
 proc gelda::timeline::swing {capacitance low high fs} {
-    variable rate
-    return [expr {$capacitance * pow($high - $low, 2) / $fs * $rate / 2}]
+    return [expr {$capacitance * pow($high - $low, 2) / $fs * $gelda::mux::rate / 2}]
 }
 
 proc gelda::timeline::budget {context sizes corner parts} {
-    variable rate
     variable logic
-    variable comparators
     set fs [dict get $context kit fs]
     set vdd [dict get [gelda::kit::corner [dict get $context kit] $corner] vdd]
     set voltages [dict get $parts taps]
@@ -380,12 +370,12 @@ proc gelda::timeline::budget {context sizes corner parts} {
     set loads [expr {[swing $load 0.0 [lindex $voltages 7] $fs] + [swing $load [lindex $voltages 1] $fs $fs]}]
     set node [gate_load $context $corner]
     set items [dict create \
-        comparators [expr {$comparators * [dict get $parts comparator]}] \
+        comparators [expr {$gelda::size::comparators * [dict get $parts comparator]}] \
         reference_plates $plates \
         loads $loads \
         mux_drive [dict get $parts mux_drive] \
         selector_drive [dict get $parts selector_drive] \
-        logic [expr {[dict get $logic nodes] * $node * $vdd * $rate}] \
+        logic [expr {[dict get $logic nodes] * $node * $vdd * $gelda::mux::rate}] \
         vcm [dict get $logic vcm] \
         ladder [dict get $parts ladder]]
     set total 0.0
