@@ -5,10 +5,10 @@ The plan of the stage went through reviews before and during design. The first, 
 findings (R1 to R12), is kept with the plan as the Gelda design review. The second added four
 cases (S1 to S4). The review of the first SKY130 comparator added R13 to R17, from runs on its
 extracted layout, and the kit characterisation added R18. R23 and R30, from the later reviews of
-the sized comparator and of the time line, came with the ladder and mux, and R22, R25, R27 and
-R28 with the reference-path work (doc/reference-path.md); the other findings of those reviews
-are added with the work that closes them. Each row below names the finding, the
-fix the project carries and where it is checked. Status is one of: built and checked, built, or
+the sized comparator and of the time line, came with the ladder and mux, and R22, R25 and R27 to
+R29 with the reference-path work (doc/reference-path.md); the other findings of those reviews are
+added with the work that closes them. Each row below names the finding, the fix the project
+carries and where it is checked. Status is one of: built and checked, built, or
 not built yet (with the pending row).
 
 .. list-table::
@@ -178,6 +178,11 @@ not built yet (with the pending row).
        attempts at a faster reference path (doc/reference-path.md)
      - `gelda size sky130` prints the mux closing at 66.0 ns at ss_cold, the references taking 46 ns
        of it; settle and supply rows; not met (stage1_sky130:spec:settle_* and supply)
+   * - R29
+     - a flash VIN gate released at the edge floats while the reference step moves VCM and the
+       threshold (up to 8.7 mV)
+     - both gates released after Rk settles, inputs held until LAT
+     - vcm_hold and threshold rows; not built yet
    * - R30
      - opening a mux switch kicks the held bound by 13 to 18 mV
      - half-size dummies on the load side of every 4:1 switch, driven by the complements

@@ -7,7 +7,7 @@ Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V and ground |
-| VIN | analog in | converter input, sampled when TRK falls |
+| VIN | analog in | converter input, sampled when TRK falls and held until LAT has fired |
 | VREF | analog in | the reference tap (Rk, or V4 for C1) |
 | VCM | analog in | gate reset level, 0.55 VDD in the benches; the stage will generate it |
 | TRK | in | high: VIN-side gate on VCM, VIN-side plate on VIN |
@@ -19,7 +19,7 @@ Every comparator of the stage is the cell `gelda_comp`: a StrongARM latch behind
 
 ## Operation
 
-Each side has an input capacitor Cs (four 6 um x 6 um MIM units, about 0.30 pF) between a plate node (PA, PB) and a latch gate (GA, GB). While TRK and REFT are high, both gates sit on VCM and the plates track VIN and VREF. TRK falls at the clock edge and leaves GA floating. The VIN plate switch opens one inverter pair later, so its charge lands on the plate, which is driven again later, and not on the gate. REFT does the same for the reference side: with C1 it falls with TRK, and in the flash it falls once Rk has settled. XFER then puts both plates on VREF and ties them to each other, so the gates differ by alpha (VREF - VIN) at a common mode near VCM, whatever the threshold. LAT fires the latch, and the SR latch holds D until the next decision.
+Each side has an input capacitor Cs (four 6 um x 6 um MIM units, about 0.30 pF) between a plate node (PA, PB) and a latch gate (GA, GB). While TRK and REFT are high, both gates sit on VCM and the plates track VIN and VREF. In C1, TRK and REFT fall together at the clock edge. In the flash both fall together once Rk has settled. Neither VIN nor VREF may move from that fall until LAT has fired, because a step on either side while a gate floats moves the threshold. Each plate switch opens one inverter pair after its gate is released, so its charge lands on the plate, which is driven again later, and not on the gate. XFER then puts both plates on VREF and ties them to each other, so the gates differ by alpha (VREF - VIN) at a common mode near VCM, whatever the threshold. LAT fires the latch, and the SR latch holds D until the next decision.
 
 While LAT is low, the common source node s of the input pair is held at VDD by a small pfet (m11, W = 1 um, L = 0.15 um), as the drains are by m7 to m10. The input pair is then off, and s no longer follows the gates. Without it, the charge of the VIN plate switch moved GA, and with it s, between the release of GA and the release of GB, so GB froze its charge against a displaced source. That gave up to -1.04 mV of offset without mismatch on the schematic, varying with the break voltage, and the same for a 2 ns or a 20 ns gap between TRK and REFT.
 

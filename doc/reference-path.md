@@ -23,7 +23,7 @@ The comparators reset one gate after the strobe, on the stage's own completion. 
 
 The reference settling takes 46 ns of the 66 ns at ss_cold. When D11 flips, all three Rk nodes step by up to 0.64 V. Each carries its comparator's reference pin and, through the tracking switch and the plate, Cs of 0.35 pF with the gate reset switch in series, since the gate sits on VCM. At ss_cold the 4 um tracking switch reads 4 to 5 kOhm near V5 to V7 and the reset switch 5.8 kOhm at VCM, so the plate path alone has a time constant near 3.5 ns. The three plates also pull their taps together, and at RT = 14.7 kOhm at ss_cold the ladder's slow mode sets the time: with the tracking and reset switches widened to 16 um the references still take 45.9 ns, and only at an RT near 1 kOhm do they drop to 13 ns. The model takes each switch's resistance from the switch table, weighted over the swing by the time a single RC would spend at each level (`gelda::timeline::effective`), because the gates conduct better away from their worst level.
 
-With the muxes closing at 66.0 ns instead of 20 ns, the worst of the 56 steps (7 to 2) takes 143 ns at the chosen RT.
+With the muxes closing at 66.0 ns instead of 20 ns, the worst of the 56 steps (7 to 2) takes 143 ns at the chosen RT. At ss_cold the loads then still settle through the ladder at the next edge, so C1 already misreads inputs 4 mV from V4 in the conversion after a step from code 7 or 0 to code 3 (a transient of the extracted mux and C1 on a linear fit of the extracted ladder, which no bench keeps).
 
 ## Supply
 
